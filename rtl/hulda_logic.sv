@@ -1,0 +1,422 @@
+`timescale 1ns/1ps
+
+// Supply-network predistorter and enable decoder for the Hulda RF-DAC.
+module hulda_logic (
+    input  logic        clk_code,
+    input  logic        rst_n,
+    input  logic [5:0]  code,
+    input  logic        pd_bypass,
+    input  logic [11:0] pd_g1,
+    input  logic [11:0] pd_g2,
+    input  logic [11:0] pd_h0,
+    input  logic [11:0] pd_h1,
+    input  logic [11:0] pd_h2,
+    input  logic [11:0] pd_h3,
+    input  logic [9:0]  pd_dref,
+    output logic [62:0] cell_en,
+    output logic        half_en,
+    output logic        quarter_en
+);
+
+    // Sums run modulo 2^30 in units of 2^-28. Every partial sum of the taps
+    // and the scale sum stay inside 30 signed bits for any pin values.
+    localparam int SUM_BITS = 30;
+    localparam int TAP_ROWS = 7;
+
+    // STATIC TAP PRODUCTS AND TABLES
+    // The pins are static, so the products and tables settle after a pin
+    // write and are excluded from timing. With n = 8a + b each tap is
+    // T(n) = 512 Ac a + 64 Bc a^2 + 64 Ac b + Bc b^2 + 16 b Bc a, which
+    // takes seven rows from eight-entry tables of Ac k, Bc k and Bc k^2.
+    // The Bc b^2 entries of tap 0 also carry the reference 1 - dref, so
+    // that the stage 1 sum is the scale 1 - dref + d before its floor.
+    logic [47:0]                tap_pins;
+    logic signed [SUM_BITS-1:0] reference_row;
+
+    assign tap_pins      = {pd_h3, pd_h2, pd_h1, pd_h0};
+    assign reference_row = $signed(30'sd1 <<< 28) - $signed({4'b0000, pd_dref, 16'd0});
+
+    genvar m;
+    generate
+        for (m = 0; m < 4; m++) begin : tap
+            logic signed [23:0]       linear_product;
+            logic signed [23:0]       square_product;
+            logic signed [14:0]       linear;          // Ac, units of 2^-16
+            logic signed [14:0]       square;          // Bc, units of 2^-16
+            logic [7:0][17:0]         linear_table;    // Ac k
+            logic [7:0][17:0]         square_table;    // Bc k
+            logic [7:0][SUM_BITS-1:0] power_table;     // Bc k^2
+            logic [7:0][SUM_BITS-1:0] low_power_table; // Bc k^2, with the reference in tap 0
+
+            assign linear_product = $signed(tap_pins[12*m +: 12]) * $signed(pd_g1);
+            assign square_product = $signed(tap_pins[12*m +: 12]) * $signed(pd_g2);
+            assign linear         = linear_product[23:9];
+            assign square         = square_product[23:9];
+
+            for (genvar k = 0; k < 8; k++) begin : entry
+                logic signed [17:0]         linear_multiple;
+                logic signed [17:0]         square_multiple;
+                logic signed [SUM_BITS-1:0] square_power;
+
+                assign linear_multiple = linear * k;
+                assign square_multiple = square * k;
+                assign square_power    = square * (k * k);
+
+                assign linear_table[k] = linear_multiple;
+                assign square_table[k] = square_multiple;
+                assign power_table[k]  = square_power;
+                if (m == 0) begin : with_reference
+                    assign low_power_table[k] = square_power + reference_row;
+                end else begin : plain
+                    assign low_power_table[k] = square_power;
+                end
+            end
+        end
+    endgenerate
+
+    // TABLE LOOKUP
+    // The code register also holds one-hot selects of the code's high and low
+    // three bits, so that every table multiplexer is an AND-OR.
+    function automatic logic [SUM_BITS-1:0] pick(
+        input logic [7:0][SUM_BITS-1:0] table_entries,
+        input logic [7:0]               select
+    );
+        pick = '0;
+        for (int k = 0; k < 8; k++)
+            pick = pick | table_entries[k] & {SUM_BITS{select[k]}};
+    endfunction
+
+    function automatic logic [TAP_ROWS-1:0][SUM_BITS-1:0] tap_rows(
+        input logic [7:0][17:0]         linear_table,
+        input logic [7:0][17:0]         square_table,
+        input logic [7:0][SUM_BITS-1:0] power_table,
+        input logic [7:0][SUM_BITS-1:0] low_power_table,
+        input logic [7:0]               high_select,
+        input logic [7:0]               low_select,
+        input logic [2:0]               low
+    );
+        logic [7:0][SUM_BITS-1:0] linear_wide;
+        logic [7:0][SUM_BITS-1:0] square_wide;
+        logic [SUM_BITS-1:0]      mixed;
+
+        for (int k = 0; k < 8; k++) begin
+            linear_wide[k] = SUM_BITS'($signed(linear_table[k]));
+            square_wide[k] = SUM_BITS'($signed(square_table[k]));
+        end
+        mixed       = pick(square_wide, high_select);
+        tap_rows[0] = pick(linear_wide, high_select) << 9;
+        tap_rows[1] = pick(power_table, high_select) << 6;
+        tap_rows[2] = pick(linear_wide, low_select) << 6;
+        tap_rows[3] = pick(low_power_table, low_select);
+        for (int j = 0; j < 3; j++)
+            tap_rows[4+j] = low[j] ? mixed << (4 + j) : '0;
+    endfunction
+
+    // CODE REGISTER
+    logic [5:0] code_now;                      // n[k]
+    logic [7:0] high_select;                   // one-hot of n[k][5:3]
+    logic [7:0] low_select;                    // one-hot of n[k][2:0]
+
+    always_ff @(posedge clk_code or negedge rst_n) begin
+        if (!rst_n) begin
+            code_now    <= '0;
+            high_select <= '0;
+            low_select  <= '0;
+        end else begin
+            code_now    <= code;
+            high_select <= 8'b1 << code[5:3];
+            low_select  <= 8'b1 << code[2:0];
+        end
+    end
+
+    // PAST TAPS
+    // T3, T2 and T1 of the current code enter a transposed chain one cycle
+    // ahead, kept in carry-save form, so that each register adds one tap.
+    logic [2:0][SUM_BITS-1:0] partial_sum;     // T3(n[k-1]), then T2 + T3, then P
+    logic [2:0][SUM_BITS-1:0] partial_carry;
+    logic [2:0][SUM_BITS-1:0] partial_sum_next;
+    logic [2:0][SUM_BITS-1:0] partial_carry_next;
+
+    hulda_compressor #(.ROWS(TAP_ROWS), .WIDTH(SUM_BITS)) tap3_tree (
+        .rows  (tap_rows(tap[3].linear_table, tap[3].square_table, tap[3].power_table, tap[3].low_power_table,
+                         high_select, low_select, code_now[2:0])),
+        .sum   (partial_sum_next[2]),
+        .carry (partial_carry_next[2])
+    );
+
+    hulda_compressor #(.ROWS(TAP_ROWS + 2), .WIDTH(SUM_BITS)) tap2_tree (
+        .rows  ({tap_rows(tap[2].linear_table, tap[2].square_table, tap[2].power_table, tap[2].low_power_table,
+                          high_select, low_select, code_now[2:0]),
+                 partial_sum[2], partial_carry[2]}),
+        .sum   (partial_sum_next[1]),
+        .carry (partial_carry_next[1])
+    );
+
+    hulda_compressor #(.ROWS(TAP_ROWS + 2), .WIDTH(SUM_BITS)) tap1_tree (
+        .rows  ({tap_rows(tap[1].linear_table, tap[1].square_table, tap[1].power_table, tap[1].low_power_table,
+                          high_select, low_select, code_now[2:0]),
+                 partial_sum[1], partial_carry[1]}),
+        .sum   (partial_sum_next[0]),
+        .carry (partial_carry_next[0])
+    );
+
+    always_ff @(posedge clk_code or negedge rst_n) begin
+        if (!rst_n) begin
+            partial_sum   <= '0;
+            partial_carry <= '0;
+        end else begin
+            partial_sum   <= partial_sum_next;
+            partial_carry <= partial_carry_next;
+        end
+    end
+
+    // STAGE 1: DROOP ESTIMATE
+    logic [SUM_BITS-1:0] current_sum;
+    logic [SUM_BITS-1:0] current_carry;
+    logic [SUM_BITS-1:0] scale_sum;            // (1 - dref + d) 2^12
+    logic signed [17:0]  scale;                // 1 - dref + d, units of 2^-16
+    logic [5:0]          code_scale;
+
+    hulda_compressor #(.ROWS(TAP_ROWS + 2), .WIDTH(SUM_BITS)) current_tree (
+        .rows  ({tap_rows(tap[0].linear_table, tap[0].square_table, tap[0].power_table, tap[0].low_power_table,
+                          high_select, low_select, code_now[2:0]),
+                 partial_sum[0], partial_carry[0]}),
+        .sum   (current_sum),
+        .carry (current_carry)
+    );
+
+    hulda_adder #(.WIDTH(SUM_BITS)) scale_adder (
+        .a     (current_sum),
+        .b     (current_carry),
+        .total (scale_sum)
+    );
+
+    // The radix-4 Booth digits of n for the product in stage 2 are formed
+    // here from the code register. n is unsigned, so the top digit is n[5].
+    logic [3:0] digit_one;                     // |digit| = 1
+    logic [3:0] digit_two;                     // |digit| = 2
+    logic [3:0] digit_negative;
+    logic [3:0] digit_one_next;
+    logic [3:0] digit_two_next;
+    logic [3:0] digit_negative_next;
+    logic [8:0] code_extended;                 // {0, 0, n, 0}
+
+    assign code_extended = {2'b00, code_now, 1'b0};
+
+    always_comb begin
+        for (int i = 0; i < 4; i++) begin
+            digit_one_next[i]      = code_extended[2*i+1] ^ code_extended[2*i];
+            digit_two_next[i]      = code_extended[2*i+2] ? !code_extended[2*i+1] && !code_extended[2*i]
+                                                          : code_extended[2*i+1] && code_extended[2*i];
+            digit_negative_next[i] = code_extended[2*i+2];
+        end
+    end
+
+    always_ff @(posedge clk_code or negedge rst_n) begin
+        if (!rst_n) begin
+            scale          <= '0;
+            code_scale     <= '0;
+            digit_one      <= '0;
+            digit_two      <= '0;
+            digit_negative <= '0;
+        end else begin
+            scale          <= scale_sum[29:12];
+            code_scale     <= code_now;
+            digit_one      <= digit_one_next;
+            digit_two      <= digit_two_next;
+            digit_negative <= digit_negative_next;
+        end
+    end
+
+    // STAGE 2: SCALE AND ROUND
+    // Only bits 23:16 of 4 n scale + 2^15 are used, because the clamp below
+    // is decided from the scale alone, so the product runs modulo 2^24. A
+    // negative digit row is the inverted multiple, and its +1 goes into the
+    // last row beside the rounding bit.
+    localparam int PRODUCT_BITS = 24;
+
+    logic [4:0][PRODUCT_BITS-1:0] product_rows;
+    logic [PRODUCT_BITS-1:0]      product_sum;
+    logic [PRODUCT_BITS-1:0]      product_carry;
+    logic [PRODUCT_BITS-1:0]      scaled_round;  // 4 n scale + 2^15
+    logic [7:0]                   rounded;
+    logic [PRODUCT_BITS-1:0]      scale_wide;
+
+    assign scale_wide = PRODUCT_BITS'(scale);
+
+    always_comb begin
+        logic [PRODUCT_BITS-1:0] multiple;
+        logic [PRODUCT_BITS-1:0] correction;
+
+        correction = PRODUCT_BITS'(32768);
+        for (int i = 0; i < 4; i++) begin
+            multiple = digit_one[i] ? scale_wide : digit_two[i] ? scale_wide << 1 : '0;
+            if (digit_negative[i]) begin
+                multiple   = ~multiple;
+                correction = correction | PRODUCT_BITS'(1) << (2 + 2 * i);
+            end
+            product_rows[i] = multiple << (2 + 2 * i);
+        end
+        product_rows[4] = correction;
+    end
+
+    hulda_compressor #(.ROWS(5), .WIDTH(PRODUCT_BITS)) product_tree (
+        .rows  (product_rows),
+        .sum   (product_sum),
+        .carry (product_carry)
+    );
+
+    hulda_adder #(.WIDTH(PRODUCT_BITS)) product_adder (
+        .a     (product_sum),
+        .b     (product_carry),
+        .total (scaled_round)
+    );
+
+    assign rounded = scaled_round[23:16];
+
+    // CLAMP
+    // With the scale as an integer in units of 2^-16, y > 4n exactly when
+    // n (scale - 65536) >= 8192 and y < 0 exactly when n scale < -8192. Both
+    // are compares of the scale against constants of n beside the product.
+    logic [63:0][17:0] over_limit;
+    logic [63:0][17:0] under_limit;
+
+    generate
+        for (genvar n = 0; n < 64; n++) begin : limit
+            if (n == 0) begin : none
+                assign over_limit[n]  = 18'h1ffff;
+                assign under_limit[n] = 18'h20000;
+            end else begin : bound
+                assign over_limit[n]  = 18'(65536 + (8192 + n - 1) / n);
+                assign under_limit[n] = 18'(-(8192 / n));
+            end
+        end
+    endgenerate
+
+    logic full_scale;                          // y = 4 n
+    logic zero_scale;                          // y = 0
+
+    assign full_scale = pd_bypass || scale >= $signed(over_limit[code_scale]);
+    assign zero_scale = scale < $signed(under_limit[code_scale]);
+
+    // THERMOMETER DECODE
+    // Cell i is on when y[7:5] > i / 8, or y[7:5] = i / 8 and y[4:2] > i % 8.
+    logic [2:0]  level_high;
+    logic [2:0]  level_low;
+    logic [7:0]  high_above;
+    logic [7:0]  high_equal;
+    logic [7:0]  low_above;
+    logic [62:0] full_cells;
+    logic [62:0] cell_next;
+
+    assign level_high = rounded[7:5];
+    assign level_low  = rounded[4:2];
+
+    always_comb begin
+        for (int i = 0; i < 8; i++) begin
+            high_above[i] = level_high > 3'(i);
+            high_equal[i] = level_high == 3'(i);
+            low_above[i]  = level_low > 3'(i);
+        end
+        for (int i = 0; i < 63; i++) begin
+            full_cells[i] = i < code_scale;
+            cell_next[i]  = full_scale ? full_cells[i]
+                          : !zero_scale && (high_above[i/8] || high_equal[i/8] && low_above[i%8]);
+        end
+    end
+
+    always_ff @(posedge clk_code or negedge rst_n) begin
+        if (!rst_n) begin
+            cell_en    <= '0;
+            half_en    <= 1'b0;
+            quarter_en <= 1'b0;
+        end else begin
+            cell_en    <= cell_next;
+            half_en    <= !full_scale && !zero_scale && rounded[1];
+            quarter_en <= !full_scale && !zero_scale && rounded[0];
+        end
+    end
+
+endmodule
+
+// Carry-save reduction of rows to a sum row and a carry row.
+module hulda_compressor #(
+    parameter int ROWS = 3,
+    parameter int WIDTH = 8
+) (
+    input  logic [ROWS-1:0][WIDTH-1:0] rows,
+    output logic [WIDTH-1:0]           sum,
+    output logic [WIDTH-1:0]           carry
+);
+
+    localparam int GROUPS = ROWS / 3;
+    localparam int LEFT = ROWS - 3 * GROUPS;
+    localparam int NEXT = 2 * GROUPS + LEFT;
+
+    generate
+        if (ROWS == 1) begin : single
+            assign sum   = rows[0];
+            assign carry = '0;
+        end else if (ROWS == 2) begin : pair
+            assign sum   = rows[0];
+            assign carry = rows[1];
+        end else begin : level
+            (* keep *) logic [NEXT-1:0][WIDTH-1:0] next_rows;
+
+            always_comb begin
+                for (int g = 0; g < GROUPS; g++) begin
+                    next_rows[2*g]   = rows[3*g] ^ rows[3*g+1] ^ rows[3*g+2];
+                    next_rows[2*g+1] = (rows[3*g] & rows[3*g+1] | rows[3*g] & rows[3*g+2] | rows[3*g+1] & rows[3*g+2]) << 1;
+                end
+                for (int r = 0; r < LEFT; r++)
+                    next_rows[2*GROUPS+r] = rows[3*GROUPS+r];
+            end
+
+            hulda_compressor #(.ROWS(NEXT), .WIDTH(WIDTH)) reduce (
+                .rows  (next_rows),
+                .sum   (sum),
+                .carry (carry)
+            );
+        end
+    endgenerate
+
+endmodule
+
+// Kogge-Stone adder with its prefix levels kept apart from logic resynthesis.
+module hulda_adder #(
+    parameter int WIDTH = 8
+) (
+    input  logic [WIDTH-1:0] a,
+    input  logic [WIDTH-1:0] b,
+    output logic [WIDTH-1:0] total
+);
+
+    localparam int LEVELS = $clog2(WIDTH);
+
+    logic [WIDTH-1:0] half_sum;
+
+    assign half_sum = a ^ b;
+
+    generate
+        for (genvar level = 0; level <= LEVELS; level++) begin : prefix
+            (* keep *) logic [WIDTH-1:0] carry_generate;
+            (* keep *) logic [WIDTH-1:0] carry_propagate;
+
+            if (level == 0) begin : first
+                assign carry_generate  = a & b;
+                assign carry_propagate = half_sum;
+            end else begin : merge
+                localparam int SPAN = 2 ** (level - 1);
+                localparam logic [WIDTH-1:0] LOW_ONES = WIDTH'((1 << SPAN) - 1);
+
+                assign carry_generate  = prefix[level-1].carry_generate
+                                       | prefix[level-1].carry_propagate & prefix[level-1].carry_generate << SPAN;
+                assign carry_propagate = prefix[level-1].carry_propagate
+                                       & (prefix[level-1].carry_propagate << SPAN | LOW_ONES);
+            end
+        end
+    endgenerate
+
+    assign total = half_sum ^ prefix[LEVELS].carry_generate << 1;
+
+endmodule
