@@ -69,8 +69,9 @@ cleaf13_wire leaf13 vss 12f
 xleaf14_p leaf14 branch3 vdd vdd sky130_fd_pr__pfet_01v8 w=2.6 l=0.15 ad=0.754 as=0.754 pd=5.78 ps=5.78
 xleaf14_n leaf14 branch3 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 cleaf14_wire leaf14 vss 12f
-* leaf15 drives five NAND inputs (cells 60 to 62, half and quarter), so its
-* driver and wire scale by 5/4 to hold its delay to that of the other leaves.
+* leaf15 drives five NAND inputs (cells 60 to 62, half and quarter) on a
+* longer wire, so its driver scales by 5/4 to hold its delay to that of the
+* other leaves.
 xleaf15_p leaf15 branch3 vdd vdd sky130_fd_pr__pfet_01v8 w=3.25 l=0.15 ad=0.9425 as=0.9425 pd=7.08 ps=7.08
 xleaf15_n leaf15 branch3 vss vss sky130_fd_pr__nfet_01v8 w=1.25 l=0.15 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
 cleaf15_wire leaf15 vss 14f $ estimated met2, about 95 um
