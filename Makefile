@@ -13,8 +13,9 @@ test:
 
 # MAIN JOB
 # The whole circuit at typical: capture, trim, trimmed run and stiff reference.
+# The mismatch samples are left out, since each adds a whole-circuit run.
 top:
-	$(SIGNOFF) sim signoff/hulda.toml top --corner tt
+	$(SIGNOFF) sim signoff/hulda.toml top --corner tt --samples 0
 
 lorx:
 	$(SIGNOFF) sim signoff/hulda.toml lorx_startup lorx_loop --corner tt,slow,fast

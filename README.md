@@ -20,7 +20,31 @@ fits from the output envelope.
 
 ## Results
 
-RESULTS_TABLE
+Figures from the first CI run (`bash .ci/run` on commit 6b9a90e, 2026-12-19,
+8 cores). Every transistor figure is from the schematic netlists with
+estimated wire loads; the array is not drawn yet. The model rows have no
+figure because the envelope model is not built yet.
+
+| Row | Limit | tt | slow | fast | Source | Status |
+|---|---|---|---|---|---|---|
+| Output power at full code, trimmed | at least 2 dBm | 6.42 dBm | 5.85 dBm | 6.81 dBm | schematic | met (row pout asks for the extracted array) |
+| Supply power at full code, trimmed | at most 30 mW | 12.9 mW | | | schematic | met |
+| Static INL over nine codes, trimmed (bypass) | at most 0.8 LSB | 0.23 (0.04) | 0.21 (0.06) | 0.25 (0.04) | schematic | met |
+| Static INL under mismatch, 5 samples at tt | at most 0.8 LSB | 0.06 to 0.28 | | | schematic | met |
+| Step error, 16 to 63, trimmed (bypass) | at most 0.6% FS | 0.642 (0.627) | 0.952 (0.964) | 0.800 (0.788) | schematic | missed, pending |
+| Step error cut by the predistorter (stretch) | at least 3 | 0.98 | | | schematic | missed |
+| AM second harmonic at 1 MHz, 80% | at most -36 dBc | | | | model | not built |
+| Model against transistors | at most 3% | | | | model | not built |
+| LO receiver start-up | at most 200 ns | 0.32 ns | 0.38 ns | 0.26 ns | schematic | met |
+| LO receiver phase margin | at least 45 deg | 91.7 deg | 92.5 deg | 93.6 deg | schematic | met |
+| Logic setup slack, ss_100C_1v60, 5% derate | at least 0 ns | +0.247 ns | | | synthesis, unplaced | the routed flow rows are pending |
+
+The enables change at 269 deg of the LO cycle at the NAND inputs at tt
+(0 deg at the LO's rising edge there, so the middle of the LO-low half is
+270 deg), 222 deg at slow and 293 deg at fast. The receiver is already
+running when the rail reaches 90% in the start-up bench, so its start-up
+figure is the wait for the next full LO cycle. `signoff/pending` lists every
+figure not met yet and every part not built yet.
 
 ## Set-up
 
