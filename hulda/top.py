@@ -39,7 +39,8 @@ FULL_CODE = trim.FULL_CODE
 SERIES_INDUCTANCE = 13.3e-9  # resonates about 2.27 pF on rf_out
 ENABLE_RESISTANCE = 1e3  # sky130_fd_sc_hd__buf_2 output
 BRIDGE_EDGE = 100e-12
-SIMULATOR_OPTIONS = ".option klu reltol=2e-3 abstol=1e-10 vntol=1e-5"
+# XSPICE devices force trtol to 1, and xtrtol sets it back to the default.
+SIMULATOR_OPTIONS = ".option klu reltol=2e-3 abstol=1e-10 vntol=1e-5 xtrtol=7"
 MAX_STEP = 20e-12
 PROBE_DEVICE = "@m.xcore.xarray.xcell0.xdrv3_n.msky130_fd_pr__nfet_01v8[delvto]"
 

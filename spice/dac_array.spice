@@ -4,7 +4,7 @@
 * The NAND passes the LO while en is high. Three inverters drive the MIM
 * bottom plate, so an enabled cell's plate follows the NAND inputs' AND
 * and a disabled cell holds its plate at vss.
-.subckt hulda_cell lo en top vdd vss wn=1.7 wp=7.0 wc=4 lc=4
+.subckt hulda_cell lo en top vdd vss wn=2.7 wp=7.0 wc=4 lc=4
 * nand2, lo on the device next to the output for the sharper edge
 xnand_p1 nand lo vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xnand_p2 nand en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
@@ -12,9 +12,11 @@ xnand_n1 nand lo stack vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.1
 xnand_n2 stack en vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.126 as=0.244 pd=1.14 ps=2.26
 
 * tapered driver
-* The last stage sets about 500 ohm on the plate with either device on
-* (nfet 845 ohm um, pfet 3.5 kohm um at tt), so the plate's RC stays near
-* 0.1 rad at the LO. Stages 1 and 2 step up by about 3 each.
+* The last stage is sized for equal large-signal strength, because the
+* plate swings rail to rail. 0.75 vdd over the saturated current measures
+* 1.06 kohm for the 2.7 um nfet and 1.11 kohm for the 7.0 um pfet at tt
+* (DC run). In the linear region either device is below 500 ohm.
+* Stages 1 and 2 step up by about 3 each.
 xdrv1_p drv1 nand vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xdrv1_n drv1 nand vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xdrv2_p drv2 drv1 vdd vdd sky130_fd_pr__pfet_01v8 w=2.3 l=0.15 ad=0.667 as=0.667 pd=5.18 ps=5.18
@@ -100,8 +102,8 @@ xcell60 leaf15 en60 rf_out vdd vss hulda_cell
 xcell61 leaf15 en61 rf_out vdd vss hulda_cell
 xcell62 leaf15 en62 rf_out vdd vss hulda_cell
 * Half and quarter cells scale the capacitor and the last stage together.
-xcell_half leaf15 en_half rf_out vdd vss hulda_cell wn=0.85 wp=3.5 wc=2.785 lc=2.785
-xcell_quarter leaf15 en_quarter rf_out vdd vss hulda_cell wn=0.43 wp=1.75 wc=1.925 lc=1.925
+xcell_half leaf15 en_half rf_out vdd vss hulda_cell wn=1.35 wp=3.5 wc=2.785 lc=2.785
+xcell_quarter leaf15 en_quarter rf_out vdd vss hulda_cell wn=0.68 wp=1.75 wc=1.925 lc=1.925
 * Estimated top-plate routing on rf_out, met4 over the array
 crf_wire rf_out vss 80f
 .ends dac_array

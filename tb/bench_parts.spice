@@ -12,6 +12,14 @@ lpkg_vdd reg_out pkg_vdd 1n
 rpkg_vdd pkg_vdd vdd_pin 0.3
 lpkg_vss 0 pkg_vss 1n
 rpkg_vss pkg_vss vss_pin 0.3
+
+* SUBSTRATE
+* A die on a grounded paddle reaches the bench ground through its
+* substrate. Without this branch the macro floats on the 1 nH legs and
+* rings at 17 to 53 GHz against the few fF that reach ground, which costs
+* many time steps at every LO edge.
+csubstrate vss_pin substrate 5p
+rsubstrate substrate 0 10
 .ends bench_supply
 
 * LO SOURCE
