@@ -3,18 +3,26 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 LIBERTY_SLOW := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__ss_100C_1v60.lib
 
-.PHONY: all test top lorx timing signoff lock clean
+PACKAGES := numpy pytest
+
+.PHONY: all packages test top lorx timing signoff lock clean
 
 all: test timing
 
+# PYTHON PACKAGES
+# Installed into the interpreter itself, because an empty HOME has no user
+# site.
+packages:
+	PIP_DISABLE_PIP_VERSION_CHECK=1 PIP_NO_CACHE_DIR=1 $(PYTHON) -m pip install --quiet --root-user-action=ignore $(PACKAGES)
+
 # TESTS
-test:
+test: packages
 	$(PYTHON) -m pytest -q tests
 
 # MAIN JOB
 # The whole circuit at typical: capture, trim, trimmed run and stiff reference.
 # The mismatch samples are left out, since each adds a whole-circuit run.
-top:
+top: packages
 	$(SIGNOFF) sim signoff/hulda.toml top --corner tt --samples 0
 
 lorx:

@@ -20,6 +20,11 @@ LO_HZ = 915e6
 LO_PERIOD = 1 / LO_HZ
 CODE_PERIOD = 8 * LO_PERIOD
 LATENCY = 2  # clk_code edges from code register to enables
+# The trim's capture is read as a tester would, over the last seven LO cycles
+# of each sample. The first cycle after a code change holds the output
+# network's transition, which is several times the droop that the fit is
+# after. The figures themselves are read over whole samples.
+TESTER_SKIP_CYCLES = 1
 # The clk_code rising edge sits this long after an LO rising edge at lo_in.
 # It was set once at typical, from the LO phase at the NAND inputs, so that
 # the enables change in the middle of the LO-low half there. Other corners
@@ -42,7 +47,9 @@ BRIDGE_EDGE = 100e-12
 # XSPICE devices force trtol to 1, and xtrtol sets it back to the default.
 SIMULATOR_OPTIONS = ".option klu reltol=2e-3 abstol=1e-10 vntol=1e-5 xtrtol=7"
 MAX_STEP = 20e-12
-PROBE_DEVICE = "@m.xcore.xarray.xcell0.xdrv3_n.msky130_fd_pr__nfet_01v8[delvto]"
+# The probe sits in the tree, because an extracted array is flat and its
+# devices are renumbered.
+PROBE_DEVICE = "@m.xcore.xtree.xroot_n.msky130_fd_pr__nfet_01v8[delvto]"
 
 
 class BenchError(RuntimeError):
@@ -228,7 +235,9 @@ def network_delay(result, codes, enable_delay):
     first = next((index for index, code in enumerate(codes) if code > 0), None)
     edge = FIRST_EDGE + (first + LATENCY) * CODE_PERIOD + enable_delay
     hop = LO_PERIOD / 16
-    times = edge + np.arange(-16, 48) * hop
+    # The first eight windows end before the edge, so that the low level
+    # holds none of the step.
+    times = edge + np.arange(-24, 48) * hop
     middles = []
     for name in ("rf", "load"):
         levels = measure.envelope(result["t"], result[name], times, LO_PERIOD, LO_HZ)
@@ -242,11 +251,13 @@ def network_delay(result, codes, enable_delay):
     return middles[1] - middles[0]
 
 
-def envelopes(result, codes, vccd):
+def envelopes(result, codes, vccd, skip_cycles=0):
+    """Envelope per sample from the enable edge plus the network delay, less the first skip_cycles LO cycles."""
     delay = enable_delay(result, codes, vccd)
     result["network_delay"] = network_delay(result, codes, delay)
     starts = FIRST_EDGE + (np.arange(len(codes)) + LATENCY) * CODE_PERIOD + delay + result["network_delay"]
-    amplitudes = measure.envelope(result["t"], result["load"], starts, CODE_PERIOD, LO_HZ)
+    skip = skip_cycles * LO_PERIOD
+    amplitudes = measure.envelope(result["t"], result["load"], starts + skip, CODE_PERIOD - skip, LO_HZ)
     return amplitudes, starts, delay
 
 
@@ -322,10 +333,11 @@ def main():
     # trim
     capture = results["capture"]
     amplitudes, starts, delay = envelopes(capture, runs["capture"], vccd)
+    tester, _, _ = envelopes(capture, runs["capture"], vccd, TESTER_SKIP_CYCLES)
     plan = slice(STARTUP_SAMPLES, None)
-    write_capture(folder, runs["capture"][plan], amplitudes[plan])
+    write_capture(folder, runs["capture"][plan], tester[plan])
     try:
-        trimmed_result = trim.trim(runs["capture"][plan], amplitudes[plan])
+        trimmed_result = trim.trim(runs["capture"][plan], tester[plan])
     except trim.TrimError as error:
         raise BenchError(f"the trim refused the capture: {error}") from None
     trim.write_trim(trimmed_result, folder / "trim")

@@ -179,6 +179,7 @@ def test_inl_refuses_bad_input(change):
     [
         ([0.990, 1.005, 1.000], [1.000, 1.000, 0.999], 1.0),
         ([0.996, 1.012, 1.000], [1.000, 1.000, 0.999], 1.2),
+        ([1.001, 0.998, 0.985], [1.000, 1.000, 1.000], 1.5),
     ],
 )
 def test_step_error_with_known_answer(trimmed_ratio, reference_ratio, expected):
