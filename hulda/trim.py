@@ -1,6 +1,5 @@
 import csv
 import json
-import math
 import os
 import sys
 from dataclasses import dataclass
@@ -80,7 +79,8 @@ class TrimResult:
     b2: float
     g: tuple  # g1 per code, g2 per code squared
     h: tuple
-    rank1_residue: float  # share of a_jm 63^j left out, Frobenius norm
+    past_ratio: float
+    current_residue: tuple
     dref_raise: int
     settled_output: float  # quarter LSB, before rounding
     on_step: bool
@@ -208,39 +208,126 @@ def fit(codes, envelope, weights=None):
     return Fit(gain, tuple(map(tuple, droop.tolist())), float(solution[-2]), float(solution[-1]))
 
 
-# RANK-1 FACTORISATION
+# FACTORISATION
+# The past taps a_j1 to a_j3 hold the supply network alone. The current tap
+# also holds the array's own static shape, which no capture can tell apart
+# from h_0 g, so g is taken from the past taps only and h_0 is the projection
+# of the current tap on g. The rest of the current tap is static shape that
+# the logic cannot apply, and it is reported.
+#
 # The SVD is taken on a_jm 63^j, in full-scale units, so that both orders count
 # by their droop at full code. In code units the j = 2 row counts 63 times
 # less than its share of the droop, and synthetic fits with capacitor mismatch
 # then more often gave no positive droop.
 #
-# g is scaled to g(63) = 1 where the full-code term is large enough for that
-# to fit the pins. The array's own static bow is fitted in the current tap
-# too, and where it cancels the droop at full code, g(63) is near zero and
-# that scale would overflow g1 and g2. g is then scaled so that its larger
-# coefficient sits at G_HEADROOM of full scale, with the sign that makes h_0
-# positive. The product h_m g_j, which is all that the logic uses, is the same.
+# g is scaled to g(63) = 1 where that fits the pins and gives a positive
+# settled full-code droop. Where g(63) is near zero that scale would overflow
+# g1 and g2, so g is then scaled to put its larger coefficient at G_HEADROOM
+# of full scale, with the sign that makes h_0 positive. The products h_m g_j,
+# which are all that the logic uses, are the same either way.
 G_LIMIT = 1.9  # full-scale units, inside the pins' +-2
 G_HEADROOM = 1.5
 
 
+@dataclass(frozen=True)
+class Factors:
+    g: tuple  # g1 per code, g2 per code squared
+    h: tuple
+    past_ratio: float  # second over first singular value of the past taps
+    current_residue: tuple  # current tap off g, full-scale units, j = 1, 2
+
+
 def factor(droop):
-    full_scale = np.array([[FULL_CODE ** order] for order in ORDERS], dtype=float)
-    left, singular, right = np.linalg.svd(np.asarray(droop, dtype=float) * full_scale)
-    direction = left[:, 0]
-    residue = math.sqrt(float(np.sum(singular[1:] ** 2) / np.sum(singular**2)))
+    full_scale = np.array([FULL_CODE ** order for order in ORDERS], dtype=float)
+    block = np.asarray(droop, dtype=float) * full_scale[:, None]
+    if block.shape != (len(ORDERS), TAPS) or not np.all(np.isfinite(block)):
+        raise TrimError(f"droop must be {len(ORDERS)} x {TAPS} finite values")
+    current, past = block[:, 0], block[:, 1:]
+
+    left, singular, _ = np.linalg.svd(past)
     if not singular[0] > 0:
-        raise TrimError("the fitted droop is zero")
+        raise TrimError("the fitted droop of the past taps is zero")
+    direction = left[:, 0]
+
+    def taps(g):
+        return (current @ g) / (g @ g), (past.T @ g) / (g @ g)
 
     full = float(np.sum(direction))
-    scale = 1 / full if abs(full) > 1e-12 else math.inf
-    if not (np.max(np.abs(direction * scale)) <= G_LIMIT and singular[0] * right[0].sum() / scale > 0):
-        scale = G_HEADROOM / np.max(np.abs(direction))
-        if right[0][0] * singular[0] / scale < 0:
-            scale = -scale
-    g = direction * scale / full_scale[:, 0]
-    h = singular[0] * right[0] / scale
-    return tuple(g.tolist()), tuple(h.tolist()), residue
+    g = direction / full if abs(full) > 1e-12 else None
+    if g is not None:
+        h0, h_past = taps(g)
+        if np.max(np.abs(g)) > G_LIMIT or not h0 + np.sum(h_past) > 0:
+            g = None
+    if g is None:
+        g = direction * G_HEADROOM / np.max(np.abs(direction))
+        h0, h_past = taps(g)
+        if h0 < 0:
+            g = -g
+            h0, h_past = taps(g)
+
+    return Factors(
+        g=tuple((g / full_scale).tolist()),
+        h=(float(h0), *h_past.tolist()),
+        past_ratio=float(singular[1] / singular[0]),
+        current_residue=tuple((current - h0 * g).tolist()),
+    )
+
+
+# REFINEMENT
+# The past block of the free fit is rank 1 only where the capture holds the
+# droop exactly. A tail past the last tap leaks into it unevenly between the
+# two orders, because the x and x^2 columns are nearly collinear over 0..63,
+# and its singular vector then misses g. On a synthetic droop with the
+# budget's step response and a tail halving each sample, that cut the
+# trimmed step error only from 0.78% to 0.38% of full scale. So g and
+# h_1..h_3 are refitted on the capture, alternately with the other held,
+# starting from the singular vector, with the current tap, the gain and the
+# b terms free in every solve. This is the weighted least-squares fit with the
+# past taps held to rank 1.
+REFINE_PASSES = 50
+# Synthetic captures settle to 1e-5 within three passes.
+REFINE_TOLERANCE = 1e-9  # change of g in the last pass, full-scale units
+
+
+def refine(codes, envelope, weights, g):
+    codes, envelope = check_capture(codes, envelope)
+    x = codes.astype(float)
+    rows = np.arange(TAPS - 1, len(x) - 1)
+    current = x[rows]
+    past = [x[rows - tap] for tap in range(1, TAPS)]
+    free = [current] + [-current * current**order for order in ORDERS]
+    free += [current - past[0], x[rows + 1] - current]
+    root = np.sqrt(np.asarray(weights, dtype=float)[rows])
+    full_scale = np.array([FULL_CODE ** order for order in ORDERS], dtype=float)
+
+    def solve(columns):
+        matrix = np.column_stack(free + columns) * root[:, None]
+        solution = np.linalg.lstsq(matrix, envelope[rows] * root, rcond=None)[0]
+        if not solution[0] > 0:
+            raise TrimError(f"gain {solution[0]:.3g} is not positive in the rank-1 refit")
+        return solution[len(free):] / solution[0], solution[1:1 + len(ORDERS)] / solution[0]
+
+    def tap_columns(g):
+        return [-current * sum(g[i] * column**order for i, order in enumerate(ORDERS)) for column in past]
+
+    g = np.asarray(g, dtype=float)
+    g = g / np.linalg.norm(g * full_scale)
+    for _ in range(REFINE_PASSES):
+        h_past, _ = solve(tap_columns(g))
+        following, _ = solve([-current * sum(h * column**order for h, column in zip(h_past, past)) for order in ORDERS])
+        size = np.linalg.norm(following * full_scale)
+        if not size > 0:
+            raise TrimError("the rank-1 refit lost the droop of the past taps")
+        following = following / size
+        if following @ (g * full_scale**2) < 0:
+            following = -following
+        change = np.linalg.norm((following - g) * full_scale)
+        g = following
+    if not change <= REFINE_TOLERANCE:
+        raise TrimError(f"the rank-1 refit did not settle in {REFINE_PASSES} passes (last change {change:.1e})")
+
+    h_past, current_tap = solve(tap_columns(g))
+    return np.column_stack((current_tap, np.outer(g, h_past)))
 
 
 # QUANTISATION
@@ -262,6 +349,10 @@ def settled_output(regs):
     history = (FULL_CODE,) * TAPS
     droop = predistorter.droop(history, regs)
     return predistorter.scaled_numerator(FULL_CODE, droop, regs) / 65536
+
+
+def dref_covers(regs):
+    return DREF_STEP * regs.dref >= predistorter.max_droop(regs)
 
 
 def choose_dref(g1, g2, h):
@@ -286,11 +377,50 @@ def choose_dref(g1, g2, h):
 
 
 def trim(codes, envelope, weights=None):
+    if weights is None:
+        weights = sample_weights(check_capture(codes, envelope)[0])
     result = fit(codes, envelope, weights)
-    g, h, residue = factor(result.droop)
-    g1, g2, taps = quantise(g, h)
+    start = factor(result.droop)
+    factors = factor(refine(codes, envelope, weights, start.g))
+    g1, g2, taps = quantise(factors.g, factors.h)
     regs, steps, output, on_step = choose_dref(g1, g2, taps)
-    return TrimResult(regs, result.gain, result.b1, result.b2, g, h, residue, steps, output, on_step)
+    return TrimResult(regs, result.gain, result.b1, result.b2, factors.g, factors.h,
+                      start.past_ratio, factors.current_residue, steps, output, on_step)
+
+
+# PREDICTED STEP ERROR
+# The trimmed envelope is taken as the bypass envelope times y/(4 code). That
+# leaves out the change in supply current that the trim itself makes, which
+# is the droop times the correction, near 1e-4 of full scale.
+STEP_WINDOW = BURST_PLATEAUS[1][1]
+
+
+def step_window(codes):
+    low, high = BURST_CODES[0], BURST_CODES[1]
+    for start in range(PLATEAU_SAMPLES, len(codes) - STEP_WINDOW + 1):
+        if (all(code == low for code in codes[start - PLATEAU_SAMPLES:start])
+                and all(code == high for code in codes[start:start + STEP_WINDOW])):
+            return start
+    raise TrimError(f"capture holds no step from {low} to {high} held for {STEP_WINDOW} samples")
+
+
+def predicted_step_error(codes, envelope, registers, reference):
+    codes, envelope = check_capture(codes, envelope)
+    try:
+        reference = np.asarray(reference, dtype=float)
+    except (TypeError, ValueError) as error:
+        raise TrimError(f"reference is not numeric: {error}") from None
+    if reference.shape != (STEP_WINDOW,) or not np.all(np.isfinite(reference)) or not np.all(reference > 0):
+        raise TrimError(f"reference must be {STEP_WINDOW} finite positive envelope values")
+    start = step_window(codes)
+
+    levels = predistorter.run(codes.tolist(), registers)
+    window = slice(start, start + STEP_WINDOW)
+    applied = np.array(levels[predistorter.LATENCY:] + [0] * predistorter.LATENCY, dtype=float)
+    trimmed = envelope[window] * applied[window] / (4 * codes[window])
+
+    settled = slice(-SETTLED_SAMPLES, None)
+    return trimmed / np.mean(trimmed[settled]) - reference / np.mean(reference[settled])
 
 
 # FILES
@@ -340,7 +470,8 @@ def summary(result):
         "b2": result.b2,
         "g_code_units": list(result.g),
         "h": list(result.h),
-        "rank1_residue": result.rank1_residue,
+        "past_singular_ratio": result.past_ratio,
+        "current_tap_residue": list(result.current_residue),
         "dref_raise": result.dref_raise,
         "settled_full_code_output": result.settled_output,
         "settled_full_code_fraction": result.settled_output - round(result.settled_output),
@@ -392,7 +523,8 @@ def main(argv=None):
 
     regs = result.registers
     print(f"g1 {regs.g1} g2 {regs.g2} h {' '.join(map(str, regs.h))} dref {regs.dref} "
-          f"(raised {result.dref_raise}), rank-1 residue {result.rank1_residue:.2%}")
+          f"(raised {result.dref_raise}), past singular ratio {result.past_ratio:.2%}, "
+          f"current tap residue {result.current_residue[0]:.2e} {result.current_residue[1]:.2e}")
     if not result.on_step:
         print(f"settled full-code output {result.settled_output:.3f} is more than "
               f"{STEP_TOLERANCE} from a quarter-LSB step after {DREF_RAISE_STEPS} raises")

@@ -1,3 +1,4 @@
+import dataclasses
 import json
 import math
 import subprocess
@@ -10,17 +11,57 @@ import pytest
 from hulda import predistorter, trim
 
 ROOT = Path(__file__).resolve().parents[1]
-CASE = json.loads((ROOT / "tests" / "cases" / "trim_synthetic_droop.json").read_text())
 
 
-def synthetic_envelope(codes, case, truncation=False):
+def load_case(name):
+    return json.loads((ROOT / "tests" / "cases" / f"trim_{name}.json").read_text())
+
+
+CASE = load_case("synthetic_droop")
+BYPASS = predistorter.Registers(1, 0, 0, (0, 0, 0, 0), 0)
+
+
+# SYNTHETIC SUPPLY
+# A case gives g1, g2 and h directly, or a supply current polynomial in mA
+# and the rail's step response in ohm a sample, which holds its settled value
+# after the listed samples.
+def coefficients(case):
+    if "current_ma" not in case:
+        return case["g1"], case["g2"], np.array(case["h"], dtype=float)
+    response = np.array(case["step_response_ohm"] + [case["settled_ohm"]])
+    taps = np.diff(response, prepend=0.0)
+    return case["current_ma"][0], case["current_ma"][1], taps / (1000 * case["vdd"])
+
+
+def droop(levels, case):
+    g1, g2, h = coefficients(case)
+    x = np.asarray(levels, dtype=float)
+    padded = np.concatenate((np.zeros(len(h) - 1), x))  # code 0 before the capture
+    total = np.zeros(len(x))
+    for tap, value in enumerate(h):
+        past = padded[len(h) - 1 - tap:len(h) - 1 - tap + len(x)]
+        total += value * (g1 * past + g2 * past**2)
+    return total
+
+
+# The envelope is built per LO cycle where the case gives cycles. The rail
+# then ramps linearly from the previous sample's droop over the first
+# ramp_cycles and holds the sample's droop after them. A tester reads the
+# cycles after the first, and the step error reads whole samples.
+def synthetic_envelope(codes, case, truncation=False, window="whole", stiff=False, levels=None):
     x = np.asarray(codes, dtype=float)
-    padded = np.concatenate((np.zeros(trim.TAPS - 1), x))  # code 0 before the capture
-    droop = np.zeros(len(x))
-    for tap, h in enumerate(case["h"]):
-        past = padded[trim.TAPS - 1 - tap:trim.TAPS - 1 - tap + len(x)]
-        droop += h * (case["g1"] * past + case["g2"] * past**2)
-    envelope = case["gain"] * x * (1 - droop)
+    applied = x if levels is None else np.asarray(levels, dtype=float)
+    rail = np.zeros(len(x)) if stiff else droop(applied, case)
+    c1, c2 = case.get("bow", (0.0, 0.0))
+    bow = c1 * applied + c2 * applied**2
+
+    cycles, ramp = case.get("cycles", 1), case.get("ramp_cycles", 0)
+    before = np.concatenate(([0.0], rail[:-1]))
+    per_cycle = [rail if cycle >= ramp else before + (rail - before) * (cycle + 0.5) / ramp
+                 for cycle in range(cycles)]
+    read = per_cycle[1:] if window == "tester" and cycles > 1 else per_cycle
+    envelope = case["gain"] * applied * (1 - np.mean(read, axis=0) - bow)
+
     if truncation:
         previous = np.concatenate(([0.0], x[:-1]))
         following = np.concatenate((x[1:], x[-1:]))
@@ -29,14 +70,20 @@ def synthetic_envelope(codes, case, truncation=False):
 
 
 def normalised_truth(case):
-    full = case["g1"] * 63 + case["g2"] * 63**2
-    g = (case["g1"] / full, case["g2"] / full)
-    h = tuple(value * full for value in case["h"])
-    return g, h
+    g1, g2, h = coefficients(case)
+    full = g1 * 63 + g2 * 63**2
+    return (g1 / full, g2 / full), tuple(h * full)
 
 
 def within(recovered, expected, tolerance=0.02):
     return all(abs(r - e) <= tolerance * abs(e) for r, e in zip(recovered, expected, strict=True))
+
+
+def step_errors(case, codes, registers, truncation=True, window="whole"):
+    start = trim.step_window(codes)
+    envelope = synthetic_envelope(codes, case, truncation, window=window)
+    reference = synthetic_envelope(codes, case, truncation, stiff=True)[start:start + trim.STEP_WINDOW]
+    return trim.predicted_step_error(codes, envelope, registers, reference)
 
 
 @pytest.fixture(scope="module")
@@ -92,7 +139,8 @@ def test_recovers_synthetic_droop(result):
     assert within(result.g, g)
     assert within(result.h, h)
     assert within([result.gain], [CASE["gain"]])
-    assert result.rank1_residue < 1e-6
+    assert result.past_ratio < 1e-6
+    assert np.allclose(result.current_residue, 0, atol=1e-9)
 
 
 def test_reversed_taps_fail_the_check(result):
@@ -101,41 +149,142 @@ def test_reversed_taps_fail_the_check(result):
 
 
 def test_truncation_terms_leave_droop_in_place(plan):
-    clean = trim.fit(plan.codes, synthetic_envelope(plan.codes, CASE))
-    cut = trim.fit(plan.codes, synthetic_envelope(plan.codes, CASE, truncation=True))
-    clean_g, clean_h, _ = trim.factor(clean.droop)
-    cut_g, cut_h, _ = trim.factor(cut.droop)
+    clean = trim.trim(plan.codes, synthetic_envelope(plan.codes, CASE))
+    cut = trim.trim(plan.codes, synthetic_envelope(plan.codes, CASE, truncation=True))
 
-    assert within(cut_g, clean_g)
-    assert within(cut_h, clean_h)
+    assert within(cut.g, clean.g)
+    assert within(cut.h, clean.h)
     assert within([cut.b1, cut.b2], [CASE["b1"], CASE["b2"]])
     assert abs(clean.b1) < 1e-9 and abs(clean.b2) < 1e-9
 
 
-def test_rank1_residue_of_known_matrix():
-    droop = [[2 / 63, 0, 0, 0], [0, 1 / 63**2, 0, 0]]
-    g, h, residue = trim.factor(droop)
-    assert residue == pytest.approx(1 / math.sqrt(5))
-    assert g[0] * 63 + g[1] * 63**2 == pytest.approx(1.0)
-    assert h == pytest.approx((2.0, 0.0, 0.0, 0.0), abs=1e-12)
+def test_static_bow_and_transition_leave_g_and_past_taps(plan):
+    case = load_case("static_bow")
+    result = trim.trim(plan.codes, synthetic_envelope(plan.codes, case, truncation=True))
+    g, h = normalised_truth(case)
+
+    assert within(result.g, g)
+    assert within(result.h[1:], h[1:])
+    assert within([result.b1], [case["b1"]])
+
+    # h_0 takes the bow's projection on g, and the rest is the residue
+    full_scale = np.array([63.0, 63.0**2])
+    g_full = np.array(g) * full_scale
+    bow_full = np.array(case["bow"]) * full_scale
+    share = bow_full @ g_full / (g_full @ g_full)
+    assert within([result.h[0]], [h[0] + share])
+    assert np.allclose(result.current_residue, bow_full - share * g_full, rtol=0.02, atol=1e-6)
+    assert abs(result.current_residue[1]) > 0.01
+
+
+def test_first_cycle_ramp(plan):
+    case = load_case("first_cycle_ramp")
+    result = trim.trim(plan.codes, synthetic_envelope(plan.codes, case, window="tester"))
+    g, h = normalised_truth(case)
+    assert within(result.g, g)
+    assert within(result.h[1:], h[1:])
+
+    # Sample 0 is over-corrected by the first cycle's half step: 5.66 mA
+    # times 4.33 ohm over 1.8 V, over 16, is 0.085% of full scale.
+    whole = step_errors(case, plan.codes, result.registers, truncation=False)
+    seven = step_errors(case, plan.codes, result.registers, truncation=False, window="tester")
+    over = whole[0] - seven[0]
+    assert over == pytest.approx(5.66e-3 * 4.33 / 1.8 / 16, rel=0.05)
+    assert over <= 0.001
+    assert np.all(np.abs(whole[1:] - seven[1:]) < over / 2)
+
+
+def test_past_ratio_and_residue_of_known_matrices():
+    droop = np.array([[2, 1, 0, 0], [1, 0, 0.5, 0]]) / np.array([[63.0], [63.0**2]])
+    factors = trim.factor(droop)
+    assert factors.past_ratio == pytest.approx(0.5)
+    assert factors.g == pytest.approx((1 / 63, 0.0), abs=1e-15)
+    assert factors.h == pytest.approx((2.0, 1.0, 0.0, 0.0), abs=1e-12)
+    assert factors.current_residue == pytest.approx((0.0, 1.0), abs=1e-12)
+
+    droop = np.array([[2, 0.5, 0, 0], [1, 0, 1, 0]]) / np.array([[63.0], [63.0**2]])
+    factors = trim.factor(droop)
+    assert factors.past_ratio == pytest.approx(0.5)
+    assert factors.g == pytest.approx((0.0, 1 / 63**2), abs=1e-15)
+    assert factors.h == pytest.approx((1.0, 0.0, 1.0, 0.0), abs=1e-12)
+    assert factors.current_residue == pytest.approx((2.0, 0.0), abs=1e-12)
+
+
+def test_factor_takes_g_from_past_taps_only():
+    g_true = np.array([1.2 / 63, -0.2 / 63**2])
+    h_past = np.array([-0.003, -0.004, -0.002])
+    current = np.array([0.03 / 63, 0.01 / 63**2])  # not along g
+    factors = trim.factor(np.column_stack((current, np.outer(g_true, h_past))))
+    assert factors.g == pytest.approx(tuple(g_true), rel=1e-9)
+    assert factors.h[1:] == pytest.approx(tuple(h_past), rel=1e-9)
+    assert factors.past_ratio < 1e-12
+
+
+def test_past_droop_zero_refused():
+    with pytest.raises(trim.TrimError, match="past taps is zero"):
+        trim.factor([[0.01, 0, 0, 0], [0.0001, 0, 0, 0]])
 
 
 def test_negative_full_code_droop_keeps_product():
     droop = np.array([[-0.01 / 63, -0.004 / 63, 0, 0], [-0.002 / 63**2, -0.0008 / 63**2, 0, 0]])
-    g, h, _ = trim.factor(droop)
-    assert np.allclose(np.outer(g, h), droop, rtol=1e-9, atol=1e-15)
-    assert h[0] > 0
-    assert max(abs(g[0]) * 63, abs(g[1]) * 63**2) == pytest.approx(trim.G_HEADROOM)
+    factors = trim.factor(droop)
+    assert np.allclose(np.outer(factors.g, factors.h), droop, rtol=1e-9, atol=1e-15)
+    assert factors.h[0] > 0
+    assert max(abs(factors.g[0]) * 63, abs(factors.g[1]) * 63**2) == pytest.approx(trim.G_HEADROOM)
 
 
 def test_cancelling_bow_scaled_to_pin_headroom():
     # A static bow that cancels the droop at full code leaves g(63) near zero.
     g_true = np.array([-3.78 / 63, 3.57 / 63**2])
     h_true = np.array([0.0139, 0.0006, 0.0, 0.0004])
-    g, h, _ = trim.factor(np.outer(g_true, h_true))
-    assert np.allclose(np.outer(g, h), np.outer(g_true, h_true), rtol=1e-9, atol=1e-15)
-    g1, g2, taps = trim.quantise(g, h)
+    factors = trim.factor(np.outer(g_true, h_true))
+    assert np.allclose(np.outer(factors.g, factors.h), np.outer(g_true, h_true), rtol=1e-9, atol=1e-15)
+    g1, g2, taps = trim.quantise(factors.g, factors.h)
     assert max(abs(g1), abs(g2)) <= 2047
+
+
+# STEP ERROR ON THE BUDGET DROOP
+@pytest.fixture(scope="module")
+def budget():
+    return load_case("budget_droop")
+
+
+def budget_trim(plan, case, weights=None):
+    envelope = synthetic_envelope(plan.codes, case, truncation=True, window="tester")
+    return trim.trim(plan.codes, envelope, weights)
+
+
+def test_budget_step_error(plan, budget):
+    trimmed = step_errors(budget, plan.codes, budget_trim(plan, budget).registers)
+    bypass = step_errors(budget, plan.codes, BYPASS)
+
+    assert np.max(np.abs(bypass)) == pytest.approx(0.0078, abs=0.0002)
+    assert np.max(np.abs(trimmed)) < 0.006
+    assert 3 * np.max(np.abs(trimmed)) <= np.max(np.abs(bypass))
+
+
+def test_weighted_fit_beats_uniform_on_tail(plan, budget):
+    uniform = np.ones(len(plan.codes))
+    weighted = np.max(np.abs(step_errors(budget, plan.codes, budget_trim(plan, budget).registers)))
+    flat = np.max(np.abs(step_errors(budget, plan.codes, budget_trim(plan, budget, uniform).registers)))
+    assert weighted < flat
+    assert not flat <= weighted
+
+
+def test_prediction_matches_trimmed_run(plan, budget):
+    registers = budget_trim(plan, budget).registers
+    codes = list(plan.codes)
+    levels = predistorter.run(codes + [codes[-1]] * predistorter.LATENCY, registers)[predistorter.LATENCY:]
+    applied = np.array(levels) / 4
+
+    start = trim.step_window(codes)
+    window = slice(start, start + trim.STEP_WINDOW)
+    run = synthetic_envelope(codes, budget, truncation=True, levels=applied)[window]
+    reference = synthetic_envelope(codes, budget, truncation=True, stiff=True)[window]
+    measured = run / np.mean(run[-2:]) - reference / np.mean(reference[-2:])
+
+    predicted = step_errors(budget, codes, registers)
+    assert np.max(np.abs(predicted - measured)) < 2e-4
 
 
 # QUANTISATION AND D_REF
@@ -153,6 +302,69 @@ def test_dref_covers_largest_droop(result):
     assert 0 <= result.dref_raise <= 16
     assert 16 * regs.dref >= largest
     assert 16 * (regs.dref - result.dref_raise - 1) < largest
+
+
+# PREDICTED STEP ERROR
+def flat_capture(plan):
+    codes = list(plan.codes)
+    start = trim.step_window(codes)
+    return codes, 0.01 * np.array(codes, dtype=float), start
+
+
+def test_predicted_step_error_known_answer(plan):
+    codes, envelope, start = flat_capture(plan)
+    assert start == 60
+    envelope[start] *= 0.99
+    envelope[start + 1] *= 0.995
+    reference = np.full(trim.STEP_WINDOW, 0.63)
+
+    error = trim.predicted_step_error(codes, envelope, BYPASS, reference)
+    assert error == pytest.approx([-0.01, -0.005] + [0.0] * 10, abs=1e-12)
+
+    reference[0] *= 0.98
+    error = trim.predicted_step_error(codes, envelope, BYPASS, reference)
+    assert error[0] == pytest.approx(0.01, abs=1e-12)
+
+
+def test_predicted_step_error_aligns_trimmed_codes(plan, result):
+    codes, envelope, start = flat_capture(plan)
+    regs = result.registers
+    levels = []
+    for sample in range(start, start + trim.STEP_WINDOW):
+        history = codes[sample - 3:sample + 1][::-1]
+        levels.append(predistorter.output_code(63, predistorter.droop(history, regs), regs))
+    levels = np.array(levels, dtype=float)
+    assert levels[0] != levels[-1]
+
+    error = trim.predicted_step_error(codes, envelope, regs, np.full(trim.STEP_WINDOW, 0.63))
+    assert error == pytest.approx(levels / levels[-1] - 1, abs=1e-12)
+
+
+@pytest.mark.parametrize("kind", ["no_step", "short_plateau", "reference_length", "reference_nan", "lengths"])
+def test_predicted_step_error_refuses(kind, plan):
+    codes, envelope, start = flat_capture(plan)
+    reference = np.full(trim.STEP_WINDOW, 0.63)
+    if kind == "no_step":
+        codes = [code if code != 63 else 62 for code in codes]
+    if kind == "short_plateau":
+        codes[start + 5] = 62
+    if kind == "reference_length":
+        reference = reference[:-1]
+    if kind == "reference_nan":
+        reference[3] = math.nan
+    if kind == "lengths":
+        envelope = envelope[:-1]
+    with pytest.raises(trim.TrimError):
+        trim.predicted_step_error(codes, envelope, BYPASS, reference)
+
+
+def test_unraised_dref_covers_and_one_lower_fails(plan, budget):
+    regs = budget_trim(plan, budget).registers
+    unraised = dataclasses.replace(regs, dref=regs.dref - budget_trim(plan, budget).dref_raise)
+    lower = dataclasses.replace(unraised, dref=unraised.dref - 1)
+    assert trim.dref_covers(regs)
+    assert trim.dref_covers(unraised)
+    assert not trim.dref_covers(lower)
 
 
 def test_settled_full_code_on_quarter_step(result):
@@ -236,6 +448,8 @@ def test_entry_writes_trim(tmp_path, plan, result):
     assert written["gain"] == pytest.approx(result.gain, rel=1e-6)
     assert written["h"] == pytest.approx(list(result.h), rel=1e-6)
     assert abs(written["settled_full_code_fraction"]) <= 0.04
+    assert written["past_singular_ratio"] == pytest.approx(result.past_ratio, abs=1e-6)
+    assert written["current_tap_residue"] == pytest.approx(list(result.current_residue), abs=1e-6)
 
 
 FILE_REFUSALS = {
