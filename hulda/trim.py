@@ -34,11 +34,10 @@ ORDERS = (1, 2)
 HELD_WEIGHT = 1.0
 # The other samples keep a weight of 0.3. They carry what separates the taps
 # and the two polynomial orders, so they stay in, but the settled and
-# step-response samples that the step error reads count most. On a synthetic
-# droop with a tail past four taps, with noise, bow or capacitor mismatch
-# added, the mean trimmed step error over 20 capture seeds changed by at most
-# 0.04% of full scale between weights of 0.1 and 1 (lowest at 1), and at 0.1
-# more noisy captures gave no positive droop.
+# step-response samples that the step error reads count most. On the budget's
+# synthetic droop with a tail past four taps and envelope noise of 1e-4 of
+# full scale, the mean predicted step error over capture seeds 1 to 20 was
+# 0.209, 0.212 and 0.233% of full scale at weights of 0.1, 0.3 and 1.
 OTHER_WEIGHT = 0.3
 # Exact dependencies leave the smallest singular value of the column-normalised
 # regressors below 1e-15 of the largest, and the capture plan sits near 5e-3.
@@ -278,14 +277,16 @@ def factor(droop):
 # droop exactly. A tail past the last tap leaks into it unevenly between the
 # two orders, because the x and x^2 columns are nearly collinear over 0..63,
 # and its singular vector then misses g. On a synthetic droop with the
-# budget's step response and a tail halving each sample, that cut the
-# trimmed step error only from 0.78% to 0.38% of full scale. So g and
-# h_1..h_3 are refitted on the capture, alternately with the other held,
-# starting from the singular vector, with the current tap, the gain and the
-# b terms free in every solve. This is the weighted least-squares fit with the
-# past taps held to rank 1.
+# budget's step response and a tail halving each sample, the singular vector
+# alone cut the predicted step error only from 0.78% to 0.38% of full scale.
+# So g and h_1..h_3 are refitted on the capture, alternately with the other
+# held, starting from the singular vector, with the current tap, the gain and
+# the b terms free in every solve. This is the weighted least-squares fit
+# with the past taps held to rank 1, and it gave 0.21% on that droop.
+#
+# On that droop with envelope noise of 3e-4 of full scale, capture seeds 1 to
+# 20 settled to 1e-9 within 12 passes.
 REFINE_PASSES = 50
-# Synthetic captures settle to 1e-5 within three passes.
 REFINE_TOLERANCE = 1e-9  # change of g in the last pass, full-scale units
 
 

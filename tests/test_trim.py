@@ -243,6 +243,14 @@ def test_cancelling_bow_scaled_to_pin_headroom():
     assert max(abs(g1), abs(g2)) <= 2047
 
 
+def test_refit_that_does_not_settle_refused(plan, monkeypatch):
+    case = load_case("budget_droop")
+    envelope = synthetic_envelope(plan.codes, case, truncation=True, window="tester")
+    monkeypatch.setattr(trim, "REFINE_PASSES", 1)
+    with pytest.raises(trim.TrimError, match="did not settle"):
+        trim.trim(plan.codes, envelope)
+
+
 # STEP ERROR ON THE BUDGET DROOP
 @pytest.fixture(scope="module")
 def budget():
@@ -258,6 +266,7 @@ def test_budget_step_error(plan, budget):
     trimmed = step_errors(budget, plan.codes, budget_trim(plan, budget).registers)
     bypass = step_errors(budget, plan.codes, BYPASS)
 
+    # the budget's 0.86% less the first cycle's half step of 0.085%
     assert np.max(np.abs(bypass)) == pytest.approx(0.0078, abs=0.0002)
     assert np.max(np.abs(trimmed)) < 0.006
     assert 3 * np.max(np.abs(trimmed)) <= np.max(np.abs(bypass))

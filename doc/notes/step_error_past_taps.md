@@ -1,0 +1,72 @@
+# Trimmed step error equals bypass (attempt 2 of 3)
+
+The first trim factored the whole 2 x 4 block a_jm by its largest singular
+vector. The current tap also holds the array's own static shape, which no
+capture can tell apart from h_0 g, so the factorisation followed the static
+shape and dropped the dynamic droop (see the note on attempt 1).
+
+## Change
+
+- g is taken from the past taps a_j1 to a_j3 alone, as their largest left
+  singular vector in full-scale units. h_0 is the projection of the current
+  tap on g, and the rest of the current tap is written to trim.json as
+  `current_tap_residue` (full-scale units, j = 1, 2). The past block's ratio of
+  second to first singular value is written as `past_singular_ratio`.
+- g and h_1 to h_3 are then refitted on the weighted capture with the past
+  taps held to rank 1, alternately with one of them held, and with the gain,
+  the current tap and the b terms free in every solve. The singular vector is
+  the starting point. The refit stops after 50 passes and refuses a capture
+  whose g still moves by more than 1e-9 of full scale.
+- The normalisation, d_ref and the refusals are unchanged.
+
+The refit was added because the singular vector alone is not enough once the
+droop has a tail past the fourth tap. The tail leaks into the past block
+unevenly between the two orders, because the x and x^2 columns are nearly
+collinear over codes 0 to 63. On the budget droop below, the past block's
+singular value ratio was 0.31 and the singular vector gave g1 and g2 10% and
+58% off. The logic then left sample 2 uncorrected, and the predicted step
+error was 0.38%, only 2.1 times below bypass.
+
+## Synthetic figures
+
+Every case is a JSON file in tests/cases/ with known coefficients, run on the
+capture plan with seed 1. Step errors are predicted by
+`trim.predicted_step_error` (bypass envelope over whole samples times
+y/(4 code), against a stiff-rail synthetic reference) and are in percent of
+full scale.
+
+| Case | Test | Figure |
+|---|---|---|
+| 4-tap droop, no bow | `test_recovers_synthetic_droop` | g and h exact to 1e-12, past ratio 2e-13 |
+| 4-tap droop with a bow c1 x + c2 x^2 (2e-4, -3.2e-6) in the current tap and a transition of 4.3% at a 47-code step | `test_static_bow_and_transition_leave_g_and_past_taps` | g and h_1 to h_3 exact to 1e-11, h_0 = 0.01689 (0.00580 of droop and 0.01109 of bow projected on g), residue (0.00373, -0.01492) |
+| same, whole-block factorisation of attempt 1 | one-off run of the same case | g1 +267%, g2 -1070%, h_1 to h_3 -84% |
+| budget droop to 4 taps with the rail ramping over the first LO cycle, read over the last seven | `test_first_cycle_ramp` | g and h_1 to h_3 exact to 1e-12, sample 0 over-corrected by 0.086% on whole samples (hand value 0.085%) |
+| budget droop with a tail, bow, transition and first-cycle ramp | `test_budget_step_error` | trimmed 0.209% (-0.018, 0.129, 0.021, -0.209, -0.116% in samples 0 to 4), bypass 0.781%, cut 3.7 |
+| same, uniform weights | `test_weighted_fit_beats_uniform_on_tail` | 0.270% |
+| same, singular vector without the refit | one-off run of the same case | 0.379% |
+
+The budget droop is 5.66 mA between codes 16 and 63 (current 0.156 n -
+4.5e-4 n^2 mA) on a rail whose step response is 4.33, 3.72, 2.76, 2.24 and
+1.95 ohm, then halving its distance to 1.6 ohm each sample, on 1.8 V. Its
+trimmed worst is sample 3, which the fourth tap cannot reach once the
+settled droop is matched. With a tail past four taps g is no longer
+identifiable between the orders (the refit gave g1 -18% and g2 -98% there),
+and the step error is what the refit minimises in effect.
+
+## Limits seen
+
+- With the tail decaying by 0.55 a sample instead (the ratio of samples 2 to
+  4 of the budget), one-off runs of the same case gave 0.263% against 0.773%
+  with capture seed 1, a cut of 2.9, and 0.205% with seeds 2 to 5. At seed 1
+  one sample's quarter-LSB rounding adds to the residue of the fourth sample.
+- The weights decide little. Over capture seeds 1 to 5 without noise the
+  refit gave 0.209% in each, and uniform weights 0.209 to 0.270%. Over seeds
+  1 to 20 with envelope noise of 1e-4 of full scale, the mean was 0.209,
+  0.212 and 0.233% at weights of 0.1, 0.3 and 1 for the other samples (one-off
+  runs).
+- The prediction leaves out the change of supply current that the trim
+  makes. Against a synthetic trimmed run with the applied levels it was
+  within 2e-4 of full scale (`test_prediction_matches_trimmed_run`).
+
+The transistor step error with this trim is still to be measured at every
+corner.
