@@ -5,7 +5,7 @@ LIBERTY_SLOW := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd
 
 PACKAGES := numpy pytest
 
-.PHONY: all packages test top lorx timing signoff lock clean
+.PHONY: all packages test top lorx mismatch timing signoff lock clean
 
 all: test timing
 
@@ -24,6 +24,16 @@ test: packages
 # The mismatch samples are left out, since each adds a whole-circuit run.
 top: packages
 	$(SIGNOFF) sim signoff/hulda.toml top --corner tt --samples 0
+
+# MISMATCH
+# 30 fixed-seed mismatch samples of the array-only staircase at typical, on
+# a stiff rail. The spread of INL and full-code amplitude is recorded in the
+# mismatch note.
+MISMATCH_LOGS = build/signoff/mismatch.sim.array_staircase/spec/array_staircase/tt_sample_*/post.log
+mismatch: packages
+	mkdir -p build
+	$(SIGNOFF) sim tb/mismatch.toml array_staircase --corner tt --samples 30 | tee build/mismatch.log
+	$(PYTHON) -m hulda.staircase --spread $(MISMATCH_LOGS) | tee -a build/mismatch.log
 
 lorx:
 	$(SIGNOFF) sim signoff/hulda.toml lorx_startup lorx_loop --corner tt,slow,fast

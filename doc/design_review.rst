@@ -2,8 +2,9 @@ Design review
 =============
 
 The plan was reviewed against the requirements alone, by reviewers who had no
-part in it. Each finding below has a failing case that was worked through the
-plan, and the fix that the design now carries. The last column names what
+part in it, and the first circuit was reviewed as built (rows 8 to 16). Each
+finding below has a failing case that was worked through the plan or the
+circuit, and the fix that the design now carries. The last column names what
 covers the fix in this project. Where that is a figure not yet met, the row
 stands in ``signoff/pending``.
 
@@ -75,8 +76,11 @@ stands in ``signoff/pending``.
      - moderate
      - The bench supply carries both legs, and the decoupling is sized from
        the gate capacitance of a unit with its contacts and taps.
-     - ``tb/bench_parts.spice`` in every supplied bench. The decoupling's AC
-       run for the model is pending with the model.
+     - ``bench_supply`` in ``tb/bench_parts.spice``, used by the top
+       bench's capture and trimmed runs and by the start-up bench. The
+       loop bench, the array-only benches and the stiff reference run use
+       an ideal rail on purpose. The decoupling's AC run is in the
+       crossed-corner configuration.
    * - 6
      - The capture, trimmed run, reference and start-ups simulate about
        1.7 us, not 1.3 us, so a top run takes 17 to 34 CPU-minutes at the
@@ -95,3 +99,88 @@ stands in ``signoff/pending``.
      - Plateaus of six samples with the last two read, and the weighting of
        finding 4.
      - ``tests/test_trim.py``: ``test_plan_layout``. The ``step_error`` row.
+   * - 8
+     - After a 47-code step the load envelope takes about 0.6 ns to settle,
+       so a whole-sample window loses about 4% of full scale in the first
+       sample, seven times the droop. b_1 took the droop's first-sample
+       dynamics with it, the SVD of the whole a_jm followed the array's
+       static shape in the current tap, and the trimmed step error equalled
+       bypass (0.642, 0.952 and 0.800% at tt, slow and fast).
+     - serious
+     - The capture is read over the last seven LO cycles of each sample. g
+       is the largest singular vector of the past taps, refitted on the
+       weighted capture, and h_0 is the projection of the current tap on g.
+     - ``tests/test_trim.py``:
+       ``test_static_bow_and_transition_leave_g_and_past_taps``,
+       ``test_budget_step_error``. ``tests/test_top.py``:
+       ``test_tester_window_leaves_out_the_first_cycle``. The
+       ``step_error`` row.
+   * - 9
+     - The first LO cycle after an up-step is still at the old rail, so
+       seven cycles see about 16% more first-sample droop than the whole
+       sample, and the trim over-corrects sample 0.
+     - minor
+     - Carried in the budget.
+     - ``tests/test_trim.py``: ``test_first_cycle_ramp`` (0.086% on a
+       synthetic ramp). The ``step_error`` row.
+   * - 10
+     - The macro's vss reached ground only through 1 nH, so every LO edge
+       rang at 17 to 53 GHz, and with XSPICE forcing trtol to 1 a top run
+       took 86.5 CPU-s for a short deck and CI took 76 minutes.
+     - serious
+     - A substrate branch of 5 pF and 10 ohm from vss to ground in the
+       bench supply, and xtrtol=7 in the top deck.
+     - The CPU note in ``doc/notes/`` (a short run before and after) and
+       the CI time of each landing.
+   * - 11
+     - The LO started at 849 ns with the rail at 85%, so the start-up
+       figure was the wait for the next LO edge, and a receiver that
+       cannot self-bias would still pass on the 0.8 V LO.
+     - moderate
+     - A 10 ns rail ramp with the LO running, then the LO stopped and
+       restarted on the settled rail, at the smallest LO swing that the
+       datasheet states.
+     - The ``lorx_startup`` row at every corner, and ``tests/test_lorx.py``.
+   * - 12
+     - At ss, 1.7 V and -40 C each receiver inverter drew 2.3 uA, and at a
+       0.4 V LO the output duty was 41.5%. It passed only on the 0.8 V LO.
+     - moderate
+     - The receiver is sized for that corner, its phase margin re-checked,
+       and the smallest LO swing stated and benched.
+     - ``lorx_startup`` and ``lorx_loop`` at every corner and in the
+       crossed-corner configuration.
+   * - 13
+     - The decoupling's ESR in the AC run was the 0.05 ohm strap, because
+       the quasi-static MOS model shows no channel resistance, and a comment
+       claimed that long fingers lowered it.
+     - moderate
+     - Fingers of 5 x 1.5 um. The channel's share of the ESR (0.019 ohm at
+       tt) comes from a DC run of one finger, spread as R/12.
+     - The comment in ``spice/decap_grid.spice`` and the decap figures of
+       the crossed-corner configuration.
+   * - 14
+     - The top bench's enable delay, network delay, enable phase, windows
+       and step search had no tests, and shifting the windows by a code
+       period or taking the phase from falling edges passed every test.
+     - moderate
+     - Tests with known answers for each, both orders where a worst is
+       picked. Writing them found that the network delay's low level held
+       part of the step (the note on the network delay).
+     - ``tests/test_top.py``, ``tests/test_measure.py``,
+       ``tests/test_lorx.py``, ``tests/test_trim.py``.
+   * - 15
+     - With an empty HOME, ``make test`` stopped at once, since only
+       ``.ci/run`` installed pytest, and ``.ci/run`` checked for ``sta``
+       while ``make timing`` runs ``openroad``.
+     - moderate
+     - The Makefile installs the Python packages that the project imports,
+       and ``.ci/run`` checks the tools that it runs.
+     - A clean clone with an empty HOME.
+   * - 16
+     - The plate driver's last stage measured 480 ohm in the linear region
+       but 1.62 kohm (nfet) and 1.01 kohm (pfet) at 0.75 vdd over Idsat, so
+       the edges differed 1.6 to 1.
+     - low
+     - The nfet is 2.7 um, 1.06 kohm against the pfet's 1.11 kohm in the
+       same DC run.
+     - The ``inl`` and ``pout`` rows.
