@@ -49,8 +49,9 @@ figure not met yet and every part not built yet.
 ## Set-up
 
 The project needs the `signoff` sign-off command, ngspice 45 with d_cosim and
-Icarus Verilog, Yosys with read_slang, OpenSTA, Python 3 with NumPy and
-pytest, and the sky130A PDK under `$PDK_ROOT`. Only a last line of
+Icarus Verilog, Yosys with read_slang, OpenROAD, Magic, netgen, KLayout's
+Python module, Python 3, and the sky130A PDK under `$PDK_ROOT`. The Makefile
+installs the Python packages that the project imports. Only a last line of
 `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that
 every failing item stands in `signoff/pending`.
 
@@ -59,9 +60,11 @@ make top     # the whole circuit at typical: capture, trim, trimmed run, stiff r
 make test    # unit tests of the trim, measurements, predistorter model and start-up measurement
 ```
 
-`bash .ci/run` installs the Python packages, runs the tests and the logic
-timing run, runs `signoff run` on each configuration in `signoff/`, and prints
-`signoff/pending`.
+`make top` takes about 40 minutes on two cores and exits non-zero while a
+row that it judges is missed. `bash .ci/run` runs the tests and the logic
+timing run, runs `signoff run` on each configuration in `signoff/`, and
+prints `signoff/pending`. `make mismatch` runs 30 mismatch samples of the
+array alone, and `make layout` draws the array.
 
 ## Files
 
