@@ -1,9 +1,10 @@
 PYTHON ?= python3
+PYTHON_EXE ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 LIBERTY_SLOW := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__ss_100C_1v60.lib
 
-.PHONY: all test top lorx timing signoff lock clean
+.PHONY: all test top lorx timing layout layout-png signoff lock clean
 
 all: test timing
 
@@ -28,6 +29,14 @@ timing:
 	TMPDIR=/tmp yosys -q -l build/timing/yosys.log flow/timing.ys
 	openroad -exit -no_init flow/timing.tcl > build/timing/timing.log 2>&1
 	grep -E '^(stage|past|code|worst)' build/timing/timing.log
+
+# LAYOUT
+# The array's GDS, drawn with the klayout module of $(PYTHON_EXE).
+layout:
+	$(PYTHON_EXE) layout/dac_array.py build/layout/dac_array.gds
+
+layout-png: layout
+	$(PYTHON_EXE) layout/plot_layout.py build/layout/dac_array.gds doc/dac_array_layout.png
 
 # SIGN-OFF
 signoff:

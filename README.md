@@ -57,6 +57,7 @@ every failing item stands in `signoff/pending`.
 ```
 make top     # the whole circuit at typical: capture, trim, trimmed run, stiff reference
 make test    # unit tests of the trim, measurements, predistorter model and start-up measurement
+make layout  # the array's GDS in build/layout, which signoff/dac_array.toml signs off
 ```
 
 `bash .ci/run` installs the Python packages, runs the tests and the logic
@@ -72,5 +73,6 @@ timing run, runs `signoff run` on each configuration in `signoff/`, and prints
 | `tb/` | Bench parts, the LO receiver benches, the d_cosim wrapper and the RTL check |
 | `hulda/` | The trim, the measurements, the bit-exact predistorter model and the top bench |
 | `flow/` | The synthesis and timing run of the logic |
-| `signoff/` | The sign-off configuration, the locked limits and the pending list |
+| `layout/` | The array's layout generator (klayout.db) and its plot |
+| `signoff/` | The sign-off configurations, the locked limits and the pending list |
 | `doc/` | The design review, design notes and plots |
