@@ -360,6 +360,12 @@ def main():
         figures["step_pct"] = measure.step_error_pct(window, reference_window, full, reference_full)
         figures["step_pct_bypass"] = measure.step_error_pct(bypass_window, reference_window, bypass_full, reference_full)
         figures["step_cut"] = figures["step_pct_bypass"] / figures["step_pct"] if figures["step_pct"] > 0 else math.inf
+        samples = {
+            "trimmed": 100 * (window / full - reference_window / reference_full),
+            "bypass": 100 * (bypass_window / bypass_full - reference_window / reference_full),
+        }
+        (folder / "step_samples.json").write_text(
+            json.dumps({run: [round(float(value), 4) for value in values] for run, values in samples.items()}) + "\n")
 
     # run records
     figures["enable_phase_deg"] = enable_phase(results["trimmed"], trimmed_delay, vdd)

@@ -95,8 +95,8 @@ The same bench on the schematic array, which now has no wire loads, gives
 Magic extracts 1082 fF of wiring capacitance (figure dac_array.wiring_fF),
 against the 409 fF of estimated loads that were removed from the schematic.
 The split below sums every extracted capacitor that touches a net class, so
-a capacitor between two classes appears in both rows. It was added up from
-the extracted netlist by hand.
+a capacitor between two classes appears in both rows. It was summed from
+the extracted netlist once, outside the flow.
 
 | Nets | Estimated (removed) | Extracted |
 |---|---|---|

@@ -70,3 +70,22 @@ and the step error is what the refit minimises in effect.
 
 The transistor step error with this trim is still to be measured at every
 corner.
+
+## On transistors
+
+`make top` at tt on the schematic array (2026-12-20, before the array was
+drawn) gave the registers g1 909, g2 133, h (684, -75, -120, -111) and
+d_ref 95, with a past-tap singular value ratio of 0.37. The past taps are
+negative because the droop is largest in the first sample after a step and
+settles lower. The step error per sample after the 16 to 63 step, in % of
+full scale:
+
+| Sample | 0 | 1 | 2 | 3 | 4 | 5 | 6 |
+|---|---|---|---|---|---|---|---|
+| Bypass | -0.679 | -0.615 | -0.333 | -0.182 | -0.100 | -0.054 | -0.031 |
+| Trimmed | 0.055 | -0.195 | 0.067 | -0.154 | -0.096 | -0.052 | -0.028 |
+
+The worst is 0.195% trimmed against 0.679% in bypass, a cut of 3.5. From
+the fifth sample on the trimmed error follows bypass, because that part of
+the regulator's tail lies past the fourth tap. INL was 0.146 LSB trimmed and
+0.143 LSB in bypass, and Pout 6.41 dBm trimmed (6.52 dBm in bypass).
