@@ -5,6 +5,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 LIBERTY_SLOW := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__ss_100C_1v60.lib
 
 PACKAGES := numpy pytest
+JOBS ?= 4
 
 .PHONY: all packages test top lorx mismatch timing layout layout-png signoff lock clean
 
@@ -33,7 +34,7 @@ top: packages
 MISMATCH_LOGS = build/signoff/mismatch.sim.array_staircase/spec/array_staircase/tt_sample_*/post.log
 mismatch: packages
 	mkdir -p build
-	$(SIGNOFF) sim tb/mismatch.toml array_staircase --corner tt --samples 30 | tee build/mismatch.log
+	$(SIGNOFF) sim -j $(JOBS) tb/mismatch.toml array_staircase --corner tt --samples 30 | tee build/mismatch.log
 	$(PYTHON) -m hulda.staircase --spread $(MISMATCH_LOGS) | tee -a build/mismatch.log
 
 lorx:

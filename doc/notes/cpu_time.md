@@ -1,36 +1,39 @@
 # Whole-circuit CPU time
 
 The whole circuit is about 780 MOSFETs, the d_cosim logic and the bench
-network. At typical, one ngspice run takes about 1.9 CPU-seconds per
-nanosecond of transient, so about 3.2 CPU-minutes per 100 ns. That is above
-the planned 1 to 2 CPU-minutes, for two reasons:
+network. Its CPU time is set by the LO edges, which move every node of the
+receiver, tree and array twice a cycle.
 
-- XSPICE devices make ngspice reduce trtol to 1. Setting xtrtol back to 7
-  saved only 8%, because the steps are set by the edges and their ringing,
-  not by the truncation error.
-- Every LO edge rings the macro's vdd and vss against the bench ground at
-  about 50 GHz through the package legs, which needs steps of a few ps for
-  about 100 ps after each edge.
+## Substrate branch and xtrtol
 
-CPU seconds of each top run in the first CI run (8 runs at once on 8 cores):
+The first bench reached the bench ground from the macro's vss only through
+the 1 nH package leg. The macro then rang against the few fF that reach
+ground at 17 to 53 GHz after every LO edge, and XSPICE had reduced trtol to
+1. The bench supply now has a substrate branch of 5 pF and 10 ohm from vss to
+ground, and the top deck sets `xtrtol=7`.
 
-| Run | Simulated | tt | slow | fast |
+We compared one short whole-circuit run at tt (code 0, then a 16 to 63 step
+with 12 samples at 63, 215 ns, logic in bypass) before and after, on the
+same netlists, with three to five other ngspice runs on the machine:
+
+| Bench supply | ngspice seconds | Iterations | Pout | First sample after the step |
 |---|---|---|---|---|
-| capture | 1024 ns | 1969 | 1945 | 1944 |
-| stiff reference | 236 ns | 441 | 457 | 488 |
-| trimmed | 708 ns | 1557 | 1541 | 1522 |
-| bench total | | 3690 | 3648 | 3656 |
+| Package legs only, trtol 1 | 578 | 104,221 | 6.549 dBm | 0.95091 of settled |
+| With the substrate branch, xtrtol 7 | 287 | 56,032 | 6.518 dBm | 0.95095 of settled |
 
-A mismatch sample runs the capture and a 543 ns trimmed staircase, about
-3,100 CPU-seconds. The capture and the reference run side by side, so the
-top bench takes about 60 minutes of wall time at a corner. That is above the
-30 minutes at which the plan shortens the capture plateaus. We have not
-shortened them yet, because the step error, which the plateaus serve, is
-not met.
+The run takes half the time and half the iterations. Pout moves by 0.03 dB
+and the first sample by 4e-5 of full scale.
 
-The start-up bench takes 870 to 1010 CPU-seconds a corner and the loop bench
-under a second.
+## Top bench
 
-The first whole CI run (`bash .ci/run` on commit 6b9a90e) took 76 minutes
-on 8 cores, against the 45 minutes aimed at. The start-up benches waited for
-cores until the top runs were done, which added their 15 minutes at the end.
+`make top` at tt (2026-12-20, schematic array, five to seven other ngspice
+runs on 8 cores) took these ngspice seconds:
+
+| Run | Simulated | Seconds | Seconds per ns |
+|---|---|---|---|
+| capture | 990 ns | 1208 | 1.22 |
+| stiff reference | 238 ns | 336 | 1.41 |
+| trimmed | 727 ns | 897 | 1.23 |
+
+The capture and the reference run side by side, so a corner takes about 35
+minutes of wall time.
