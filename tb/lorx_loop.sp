@@ -6,7 +6,8 @@ LO receiver loop gain by a Tian probe
 vsupply vdd 0 {vdd}
 
 * LO SOURCE
-* Its AC magnitude is zero, so it stands for the 50 ohm source impedance.
+* Its AC magnitude is zero for the loop gain, so it stands for the 50 ohm
+* source impedance. It drives the input corner run alone.
 xlo lo_in bench_lo
 
 * RECEIVER WITH THE LOOP BROKEN AT THE AMPLIFIER GATE
@@ -24,7 +25,9 @@ xtree lo_buf leaf0 leaf1 leaf2 leaf3 leaf4 leaf5 leaf6 leaf7 leaf8 leaf9 leaf10 
 .control
 set num_threads=1
 op
-print v(amp_out) v(lo_buf)
+let amp_bias_ua = @m.xgain.xamp_n.msky130_fd_pr__nfet_01v8[id]*1e6
+let restore_bias_ua = @m.xgain.xout_n.msky130_fd_pr__nfet_01v8[id]*1e6
+print v(amp_out) v(lo_buf) amp_bias_ua restore_bias_ua
 
 * voltage injection
 alter vprobe acmag=1
@@ -52,5 +55,19 @@ meas ac loop_ugf when loop_db=0 fall=1
 meas ac phase_at_ugf find loop_phase at=loop_ugf
 let pm_deg = 180 + phase_at_ugf
 print pm_deg
+
+* input corner
+* The loop is closed for this run, so the corner holds the Miller-reduced
+* feedback resistance.
+alter iprobe acmag=0
+alter @v.xlo.vlo[acmag]=1
+ac dec 40 1meg 20g
+let coupling_db = db(v(gate)/v(lo_in))
+meas ac coupling_max_db max coupling_db
+let corner_level = coupling_max_db - 3
+meas ac input_corner when coupling_db=corner_level rise=1
+let input_corner_mhz = input_corner/1e6
+let bias_tau_ns = 1e9/(2*pi*input_corner)
+print input_corner_mhz bias_tau_ns
 .endc
 .end

@@ -1,19 +1,22 @@
-LO receiver start-up on a supply ramp
+LO receiver start-up on a rail ramp and after the LO stops
 .include bench_parts.spice
 .option klu
+.param lo_swing=0.13
+.param lo_period={1/915e6}
 
 * SUPPLY
-vsupply supply_src 0 pwl(0 0 1u {vdd})
+* A 10 ns ramp at the regulator's source, with the LO already running
+vsupply supply_src 0 pwl(0 0 10n {vdd})
 xsupply supply_src vdd vss bench_supply
 
 * LO SOURCE
-* The LO starts 777 periods in (0.849 us), 50 ns before the rail reaches 90%,
-* which is five input time constants at the slow corner. Every LO edge rings
-* the macro's vss against the bench ground at about 50 GHz (the package legs
-* with the few fF from lo_in into the macro), so each LO cycle costs many
-* time steps. An LO from t = 0 took three times the CPU and moved the start-up
-* by less than 0.04 ns at every corner (stand-in load).
-xlo lo_in bench_lo delay={777/915e6}
+* The datasheet's smallest swing behind 50 ohm. The first source stops
+* after 41 cycles (at 44.8 ns) and rests low. The second adds the swing
+* from 55 cycles on (60.1 ns), so the LO restarts on a settled rail.
+* The bench's post command is given the same times.
+vlo_run lo_mid 0 pulse({-lo_swing/2} {lo_swing/2} 0 62.5p 62.5p {lo_period/2-62.5p} {lo_period} 41)
+vlo_restart lo_open lo_mid pulse(0 {lo_swing} {55*lo_period} 62.5p 62.5p {lo_period/2-62.5p} {lo_period})
+rlo lo_open lo_in 50
 
 * RECEIVER, TREE AND ARRAY
 xreceiver lo_in lo_buf vdd vss lo_receiver
@@ -30,7 +33,7 @@ xdecap vdd vss decap_grid
 set num_threads=1
 save v(vdd) v(vss) v(leaf0) v(leaf1) v(leaf2) v(leaf3) v(leaf4) v(leaf5) v(leaf6) v(leaf7)
 + v(leaf8) v(leaf9) v(leaf10) v(leaf11) v(leaf12) v(leaf13) v(leaf14) v(leaf15)
-tran 10p 1.12u 0.8u 200p
+tran 10p 85n 0 100p
 
 * record on a 10 ps grid, against the macro's vss
 linearize
