@@ -5,7 +5,7 @@
 * near 190 MHz at tt and 115 MHz at the slow corner (lorx_loop AC run), not
 * at 1/(2 pi Rf Cc) = 20 MHz, and the small-signal bias settles with a time
 * constant of 0.8 to 1.4 ns. With a large LO the amplifier clips, the Miller
-* reduction is lost, and the bias moves with Rf Cc (about 8 ns).
+* reduction is lost, and the bias moves with Rf Cc (8 ns by hand).
 .subckt lo_receiver_bias lo_in amp_in amp_out vss
 xcouple amp_in lo_in sky130_fd_pr__cap_mim_m3_1 w=14 l=14 $ 0.4 pF
 xfeedback amp_out amp_in vss sky130_fd_pr__res_high_po w=0.35 l=19 $ 20 kohm at minimum width

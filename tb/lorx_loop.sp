@@ -27,7 +27,8 @@ set num_threads=1
 op
 let amp_bias_ua = @m.xgain.xamp_n.msky130_fd_pr__nfet_01v8[id]*1e6
 let restore_bias_ua = @m.xgain.xout_n.msky130_fd_pr__nfet_01v8[id]*1e6
-print v(amp_out) v(lo_buf) amp_bias_ua restore_bias_ua
+let amp_gm_us = (@m.xgain.xamp_n.msky130_fd_pr__nfet_01v8[gm] + @m.xgain.xamp_p.msky130_fd_pr__pfet_01v8[gm])*1e6
+print v(amp_out) v(lo_buf) amp_bias_ua restore_bias_ua amp_gm_us
 
 * voltage injection
 alter vprobe acmag=1
