@@ -44,7 +44,10 @@ is now allowed, and a second one fails.
 
 ## Run time
 
-An 85 ns run takes about 65 s of wall time a corner with two runs side by
-side, of which about 25 s is ngspice's expansion and parsing of the
-roughly 750 kit devices. A run with a 50 ps time step limit gave the same
-start-ups within 0.002 ns as the 100 ps that the deck uses.
+An 85 ns run takes 65 to 70 s of wall time a corner with two runs side by
+side (2 min 22 s for the three locked corners on two cores), of which
+about 25 s is ngspice's expansion and parsing of the roughly 750 kit
+devices. That is above the minute aimed at. A 75 ns run of an earlier
+version (slow corner, restoring inverter at a ratio of 2, 0.12 V) gave the
+same start-ups within 0.002 ns with a 50 ps and with the 100 ps time step
+limit that the deck uses.
