@@ -20,31 +20,42 @@ fits from the output envelope.
 
 ## Results
 
-Figures from the first CI run (`bash .ci/run` on commit 6b9a90e, 2026-12-19,
-8 cores). Every transistor figure is from the schematic netlists with
-estimated wire loads; the array is not drawn yet. The model rows have no
-figure because the envelope model is not built yet.
+Figures from single-bench runs of 2026-12-20 (`signoff sim`), each at the
+commit named below the table. Trimmed figures come first, with bypass in
+parentheses. The model rows have no figure because the envelope model is
+not built yet.
 
 | Row | Limit | tt | slow | fast | Source | Status |
 |---|---|---|---|---|---|---|
-| Output power at full code, trimmed | at least 2 dBm | 6.42 dBm | 5.85 dBm | 6.81 dBm | schematic | met (row pout asks for the extracted array) |
-| Supply power at full code, trimmed | at most 30 mW | 12.9 mW | | | schematic | met |
-| Static INL over nine codes, trimmed (bypass) | at most 0.8 LSB | 0.23 (0.04) | 0.21 (0.06) | 0.25 (0.04) | schematic | met |
-| Static INL under mismatch, 5 samples at tt | at most 0.8 LSB | 0.06 to 0.28 | | | schematic | met |
-| Step error, 16 to 63, trimmed (bypass) | at most 0.6% FS | 0.642 (0.627) | 0.952 (0.964) | 0.800 (0.788) | schematic | missed, pending |
-| Step error cut by the predistorter (stretch) | at least 3 | 0.98 | | | schematic | missed |
+| Output power at full code | at least 2 dBm | 6.41 (6.52) dBm [1] | 5.78 (5.95) dBm [2] | 7.02 (7.13) dBm [2] | tt schematic, slow and fast extracted | met |
+| Output power of the array alone, full code | at least 2 dBm | 6.86 dBm | 6.24 dBm | 7.33 dBm | extracted [3] | met |
+| Supply power at full code | at most 30 mW | 13.4 (13.5) mW [1] | | | schematic | met |
+| Static INL over nine codes | at most 0.8 LSB | 0.15 (0.14) [1] | 0.30 (0.20) [2] | 0.39 (0.14) [2] | tt schematic, slow and fast extracted | met |
+| Step error, 16 to 63 | at most 0.6% FS | 0.195 (0.679) [1] | 0.148 (1.155) [2] | 0.220 (0.784) [2] | tt schematic, slow and fast extracted | met |
+| Step error cut by the predistorter (stretch) | at least 3 | 3.5 [1] | 7.8 [2] | 3.6 [2] | as above | met |
 | AM second harmonic at 1 MHz, 80% | at most -36 dBc | | | | model | not built |
 | Model against transistors | at most 3% | | | | model | not built |
-| LO receiver start-up | at most 200 ns | 0.32 ns | 0.38 ns | 0.26 ns | schematic | met |
-| LO receiver phase margin | at least 45 deg | 91.7 deg | 92.5 deg | 93.6 deg | schematic | met |
+| LO receiver start-up at a 0.14 V LO | at most 200 ns | 4.74 ns | 5.99 ns | 3.60 ns | extracted [4] | met |
+| LO receiver phase margin | at least 45 deg | 91.2 deg | 85.2 deg | 96.9 deg | schematic [4] | met |
 | Logic setup slack, ss_100C_1v60, 5% derate | at least 0 ns | +0.247 ns | | | synthesis, unplaced | the routed flow rows are pending |
 
-The enables change at 269 deg of the LO cycle at the NAND inputs at tt
+- [1] `make top` on commit 6f4e20e, with the schematic array before it was
+  drawn and the first receiver.
+- [2] `signoff sim signoff/hulda.toml top --corner slow,fast` on commit
+  d765b62, with the extracted array and the first receiver.
+- [3] `signoff run signoff/dac_array.toml` on commit ed5aae3.
+- [4] `signoff sim signoff/hulda.toml lorx_startup lorx_loop` on the commit
+  that states the 0.14 V swing, with the receiver as it is now.
+
+The enables change at 270 deg of the LO cycle at the NAND inputs at tt
 (0 deg at the LO's rising edge there, so the middle of the LO-low half is
-270 deg), 222 deg at slow and 293 deg at fast. The receiver is already
-running when the rail reaches 90% in the start-up bench, so its start-up
-figure is the wait for the next full LO cycle. `signoff/pending` lists every
-figure not met yet and every part not built yet.
+270 deg), 219 deg at slow and 292 deg at fast. The receiver keeps every
+tree leaf within 45 to 55% duty down to a 0.14 V LO (peak-to-peak, open
+circuit behind 50 ohm) at the locked and the crossed corners, and the start-up
+bench runs at that swing. The NAND inputs see the LO inverted: a leaf is
+the fifth inversion from lo_in. `signoff/crossed.toml` runs the receiver,
+tree, array and decoupling at four crossed corners. `signoff/pending` lists
+every figure not met yet and every part not built yet.
 
 ## Set-up
 
