@@ -7,7 +7,7 @@ LIBERTY_SLOW := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd
 PACKAGES := numpy pytest
 JOBS ?= 4
 
-.PHONY: all packages test top lorx mismatch timing layout layout-png signoff lock clean
+.PHONY: all packages test top lorx mismatch timing layout extract layout-png signoff lock clean
 
 all: test timing
 
@@ -24,7 +24,7 @@ test: packages
 # MAIN JOB
 # The whole circuit at typical: capture, trim, trimmed run and stiff reference.
 # The mismatch samples are left out, since each adds a whole-circuit run.
-top: packages
+top: packages extract
 	$(SIGNOFF) sim signoff/hulda.toml top --corner tt --samples 0
 
 # MISMATCH
@@ -32,12 +32,12 @@ top: packages
 # a stiff rail. The spread of INL and full-code amplitude is recorded in the
 # mismatch note.
 MISMATCH_LOGS = build/signoff/mismatch.sim.array_staircase/spec/array_staircase/tt_sample_*/post.log
-mismatch: packages
+mismatch: packages extract
 	mkdir -p build
 	$(SIGNOFF) sim -j $(JOBS) tb/mismatch.toml array_staircase --corner tt --samples 30 | tee build/mismatch.log
 	$(PYTHON) -m hulda.staircase --spread $(MISMATCH_LOGS) | tee -a build/mismatch.log
 
-lorx:
+lorx: extract
 	$(SIGNOFF) sim signoff/hulda.toml lorx_startup lorx_loop --corner tt,slow,fast
 
 # LOGIC TIMING
@@ -53,6 +53,12 @@ timing:
 # The array's GDS, drawn with the klayout module of $(PYTHON_EXE).
 layout:
 	$(PYTHON_EXE) layout/dac_array.py build/layout/dac_array.gds
+
+# Magic's extraction of the drawn array, and the copy that the whole-circuit
+# benches simulate, with the smallest coupling capacitors moved to ground.
+extract: layout
+	$(SIGNOFF) extract signoff/dac_array.toml dac_array
+	$(PYTHON) layout/lump_extraction.py build/extracted/dac_array.spice build/extracted/dac_array_lumped.spice
 
 layout-png: layout
 	$(PYTHON_EXE) layout/plot_layout.py build/layout/dac_array.gds doc/dac_array_layout.png

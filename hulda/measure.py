@@ -68,6 +68,17 @@ def window_mean(t, values, start, stop):
     return float(np.sum((samples[1:] + samples[:-1]) * np.diff(points)) / 2 / (stop - start))
 
 
+def read_columns(path, columns, minimum_rows=100):
+    """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
+    try:
+        data = np.loadtxt(path, skiprows=1)
+    except (OSError, ValueError) as error:
+        raise ValueError(f"cannot read {path}: {error}") from None
+    if data.ndim != 2 or data.shape[1] != columns or len(data) < minimum_rows:
+        raise ValueError(f"{path} does not hold {columns} columns of at least {minimum_rows} rows")
+    return data
+
+
 # FIGURES
 def envelope(t, v, starts, period, frequency):
     t, v = time_series(t, v, "v")

@@ -21,13 +21,7 @@ def levels(t, load):
 
 
 def read(path):
-    path = Path(path)
-    try:
-        data = np.loadtxt(path, skiprows=1)
-    except (OSError, ValueError) as error:
-        raise ValueError(f"cannot read {path}: {error}") from None
-    if data.ndim != 2 or data.shape[1] != 2 or len(data) < 100:
-        raise ValueError(f"{path} does not hold time and the load voltage")
+    data = measure.read_columns(path, 2)
     return data[:, 0], data[:, 1]
 
 

@@ -197,13 +197,10 @@ def read_run(folder, run, text, seconds):
     probe = re.search(r"^\S*delvto\S*\s*=\s*(\S+)", text, re.M)
     if not probe:
         raise BenchError(f"the {run} run printed no device parameter; see {folder / (run + '.log')}")
-    path = folder / f"{run}.dat"
     try:
-        data = np.loadtxt(path, skiprows=1)
-    except (OSError, ValueError) as error:
-        raise BenchError(f"cannot read {path}: {error}") from None
-    if data.ndim != 2 or data.shape[1] != 6 or len(data) < 100:
-        raise BenchError(f"{path} does not hold time and five vectors")
+        data = measure.read_columns(folder / f"{run}.dat", 6)
+    except ValueError as error:
+        raise BenchError(str(error)) from None
     return {
         "t": data[:, 0], "load": data[:, 1], "current": -data[:, 2], "leaf": data[:, 3], "enable": data[:, 4],
         "rf": data[:, 5], "probe": float(probe[1]), "seconds": seconds,

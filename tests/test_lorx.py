@@ -290,12 +290,14 @@ def write_record(path, t, rail, *leaves):
     path.write_text(" ".join(names) + "\n" + "\n".join(" ".join(f"{value:.8e}" for value in row) for row in rows) + "\n")
 
 
-def test_command_line_prints_latest_leaf(tmp_path, capsys):
+@pytest.mark.parametrize("late_first", [False, True])
+def test_command_line_prints_latest_leaf(tmp_path, capsys, late_first):
     early = RAIL_AT_90 + 10e-9
     late = RAIL_AT_90 + 50e-9
     t, rail, leaf_early = record(0.30, 0.50, early)
     _, _, leaf_late = record(0.30, 0.50, late)
-    write_record(tmp_path / "lorx_startup.dat", t, rail, leaf_early, leaf_late)
+    leaves = (leaf_late, leaf_early) if late_first else (leaf_early, leaf_late)
+    write_record(tmp_path / "lorx_startup.dat", t, rail, *leaves)
 
     assert lorx.main(["startup", str(tmp_path / "lorx_startup.dat"), "--vdd", str(VDD)]) == 0
 
@@ -303,19 +305,6 @@ def test_command_line_prints_latest_leaf(tmp_path, capsys):
     expected = (first_rise_after(late) - RAIL_AT_90) * 1e9
     assert float(printed["startup_ns"]) == pytest.approx(expected, abs=0.02)
     assert float(printed["skew_ps"]) == pytest.approx(0.0, abs=0.1)
-
-
-def test_command_line_latest_leaf_in_either_order(tmp_path, capsys):
-    early = RAIL_AT_90 + 10e-9
-    late = RAIL_AT_90 + 50e-9
-    t, rail, leaf_early = record(0.30, 0.50, early)
-    _, _, leaf_late = record(0.30, 0.50, late)
-    write_record(tmp_path / "late_first.dat", t, rail, leaf_late, leaf_early)
-
-    assert lorx.main(["startup", str(tmp_path / "late_first.dat"), "--vdd", str(VDD)]) == 0
-
-    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
-    assert float(printed["startup_ns"]) == pytest.approx((first_rise_after(late) - RAIL_AT_90) * 1e9, abs=0.02)
 
 
 @pytest.mark.parametrize("order", [("early", "late"), ("late", "early")])

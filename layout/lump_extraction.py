@@ -1,0 +1,76 @@
+import argparse
+import re
+import sys
+from collections import defaultdict
+from pathlib import Path
+
+# Coupling capacitors below this are moved to ground at both of their nodes.
+# They are two thirds of Magic's capacitors but 4% of its capacitance, and
+# each one stamps off-diagonal entries that the transient solves at every
+# step. Moved to ground and summed per node, they keep every node's total.
+THRESHOLD_F = 0.1e-15
+GROUND = "vss"
+SCALE = {"": 1.0, "f": 1e-15, "a": 1e-18, "p": 1e-12, "n": 1e-9, "u": 1e-6}
+
+
+class ExtractionError(ValueError):
+    pass
+
+
+def farads(text):
+    match = re.fullmatch(r"([0-9.]+(?:[eE][-+]?[0-9]+)?)([a-zA-Z]*)", text)
+    if not match or match.group(2).lower()[:1] not in SCALE:
+        raise ExtractionError(f"'{text}' is not a capacitance")
+    return float(match.group(1)) * SCALE[match.group(2).lower()[:1]]
+
+
+def lump(lines, threshold=THRESHOLD_F, ground=GROUND):
+    kept, to_ground, moved, total = [], defaultdict(float), 0, 0.0
+    subcircuits = 0
+    for number, line in enumerate(lines, start=1):
+        words = line.split()
+        if words and words[0].lower() == ".subckt":
+            subcircuits += 1
+        if not words or words[0][0] not in "cC":
+            kept.append(line)
+            continue
+        if len(words) != 4:
+            raise ExtractionError(f"line {number}: a capacitor needs two nodes and a value: {line.strip()}")
+        _, first, second, value = words
+        capacitance = farads(value)
+        total += capacitance
+        if capacitance >= threshold or ground in (first, second):
+            kept.append(line)
+            continue
+        moved += 1
+        for node in (first, second):
+            to_ground[node] += capacitance
+    if subcircuits != 1:
+        raise ExtractionError(f"the netlist holds {subcircuits} subcircuits, not one")
+    end = next((index for index in range(len(kept) - 1, -1, -1) if kept[index].strip().lower() == ".ends" or
+                kept[index].strip().lower().startswith(".ends ")), None)
+    if end is None:
+        raise ExtractionError("the netlist has no .ends")
+    added = [f"Clump{index} {node} {ground} {value:.6e}\n" for index, (node, value) in enumerate(sorted(to_ground.items()))]
+    return kept[:end] + added + kept[end:], moved, len(added), total
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="lump_extraction.py")
+    parser.add_argument("source")
+    parser.add_argument("target")
+    arguments = parser.parse_args(argv)
+    try:
+        lines = Path(arguments.source).read_text().splitlines(keepends=True)
+        result, moved, added, total = lump(lines)
+    except (OSError, ExtractionError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 2
+    Path(arguments.target).write_text("".join(result))
+    print(f"{moved} coupling capacitors under {THRESHOLD_F * 1e15:g} fF moved to {GROUND} as {added}, "
+          f"of {total * 1e15:.1f} fF in all")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

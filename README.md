@@ -69,14 +69,14 @@ every failing item stands in `signoff/pending`.
 ```
 make top     # the whole circuit at typical: capture, trim, trimmed run, stiff reference
 make test    # unit tests of the trim, measurements, predistorter model and start-up measurement
-make layout  # the array's GDS in build/layout, which signoff/dac_array.toml signs off
 ```
 
 `make top` takes about 40 minutes on two cores and exits non-zero while a
 row that it judges is missed. `bash .ci/run` runs the tests and the logic
 timing run, runs `signoff run` on each configuration in `signoff/`, and
 prints `signoff/pending`. `make mismatch` runs 30 mismatch samples of the
-array alone, and `make layout` draws the array.
+array alone. `make layout` draws the array, and `make extract` extracts it
+for the whole-circuit benches.
 
 ## Files
 

@@ -37,3 +37,38 @@ runs on 8 cores) took these ngspice seconds:
 
 The capture and the reference run side by side, so a corner takes about 35
 minutes of wall time.
+
+With the drawn array extracted (Magic, capacitance only) the same bench at
+slow and fast (`signoff sim`, commit d765b62, seven to nine ngspice runs on
+8 cores) took 2264 and 2284 seconds for the capture (2.3 s/ns), 513 and 530
+for the reference and 1735 and 1820 for the trimmed run, about 70 minutes
+of wall time a corner. The extracted array has 715 devices, since the last
+stage is drawn as three fingers, and 4481 capacitors, 2888 of them couplings
+under 0.1 fF that hold 4% of its 1082 fF.
+
+## Lumped extraction
+
+`make extract` moves every coupling capacitor under 0.1 fF to ground at both
+of its nodes and sums them per node, so every node keeps its total
+capacitance. The whole-circuit configurations simulate that copy. On the
+short run at tt, side by side on the same loaded machine:
+
+| Pair | Array netlist | ngspice seconds | Pout | First sample after the step |
+|---|---|---|---|---|
+| 1 | Magic's extraction | 575 | 6.6543 dBm | 0.95032 of settled |
+| 1 | couplings under 0.1 fF dropped | 440 | 6.6805 dBm | 0.95035 of settled |
+| 2 | Magic's extraction | 637 | 6.6543 dBm | 0.95032 of settled |
+| 2 | couplings under 0.1 fF moved to ground (2000 capacitors) | 519 | 6.6560 dBm | 0.95018 of settled |
+
+Moving them to ground saves 18% and keeps Pout within 0.002 dB. Dropping
+them saves more but reads 0.026 dB high. The array's own configuration
+keeps Magic's extraction for its row.
+
+## CI
+
+The top bench at three corners and five mismatch samples, about 13.5 us of
+whole-circuit transient, is most of CI's CPU time. At the loaded rate of
+2.3 to 2.7 s/ns that is over 500 CPU-minutes, or over an hour on 8 cores,
+against the 30 minutes aimed at. The next cuts that keep every row are
+the capture plateaus (the architecture's first choice) and a trimmed run
+split into a staircase and a step run side by side.

@@ -89,3 +89,12 @@ The worst is 0.195% trimmed against 0.679% in bypass, a cut of 3.5. From
 the fifth sample on the trimmed error follows bypass, because that part of
 the regulator's tail lies past the fourth tap. INL was 0.146 LSB trimmed and
 0.143 LSB in bypass, and Pout 6.41 dBm trimmed (6.52 dBm in bypass).
+
+At slow and fast, on the extracted array (`signoff sim signoff/hulda.toml
+top --corner slow,fast`, commit d765b62), the step error was 0.148% at slow
+against 1.155% in bypass (cut 7.8) and 0.220% at fast against 0.784% (cut
+3.6). At fast the fallback scale was taken (g1 1560, g2 -253, h (21, -242,
+-127, -88)), and the trimmed INL rose to 0.39 LSB from 0.14 LSB in bypass,
+because h_0 g carries the array's static shape there. Both are within their
+limits, so the step error is met at every corner with this trim, and the
+refit and the fallback wait for their design review.
