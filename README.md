@@ -71,7 +71,7 @@ make top     # the whole circuit at typical: capture, trim, trimmed run, stiff r
 make test    # unit tests of the trim, measurements, predistorter model and start-up measurement
 ```
 
-`make top` takes about 40 minutes on two cores and exits non-zero while a
+`make top` takes about an hour on two cores and exits non-zero while a
 row that it judges is missed. `bash .ci/run` runs the tests and the logic
 timing run, runs `signoff run` on each configuration in `signoff/`, and
 prints `signoff/pending`. `make mismatch` runs 30 mismatch samples of the
