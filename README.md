@@ -31,6 +31,7 @@ not built yet.
 | Output power of the array alone, full code | at least 2 dBm | 6.86 dBm | 6.24 dBm | 7.33 dBm | extracted [3] | met |
 | Supply power at full code | at most 30 mW | 13.4 (13.5) mW [1] | | | schematic | met |
 | Static INL over nine codes | at most 0.8 LSB | 0.15 (0.14) [1] | 0.30 (0.20) [2] | 0.39 (0.14) [2] | tt schematic, slow and fast extracted | met |
+| INL of the array alone under mismatch, 30 samples at tt, untrimmed | at most 0.8 LSB | 0.098 to 0.128 (mean 0.109, sigma 0.008) [5] | | | extracted | met |
 | Step error, 16 to 63 | at most 0.6% FS | 0.195 (0.679) [1] | 0.148 (1.155) [2] | 0.220 (0.784) [2] | tt schematic, slow and fast extracted | met |
 | Step error cut by the predistorter (stretch) | at least 3 | 3.5 [1] | 7.8 [2] | 3.6 [2] | as above | met |
 | AM second harmonic at 1 MHz, 80% | at most -36 dBc | | | | model | not built |
@@ -44,8 +45,9 @@ not built yet.
 - [2] `signoff sim signoff/hulda.toml top --corner slow,fast` on commit
   d765b62, with the extracted array and the first receiver.
 - [3] `signoff run signoff/dac_array.toml` on commit ed5aae3.
-- [4] `signoff sim signoff/hulda.toml lorx_startup lorx_loop` on the commit
-  that states the 0.14 V swing, with the receiver as it is now.
+- [4] `signoff sim signoff/hulda.toml lorx_startup lorx_loop` on commit
+  a93b111, which states the 0.14 V swing, with the receiver as it is now.
+- [5] `make mismatch` on commit 6ad676e (the mismatch note).
 
 The enables change at 270 deg of the LO cycle at the NAND inputs at tt
 (0 deg at the LO's rising edge there, so the middle of the LO-low half is
