@@ -20,44 +20,45 @@ fits from the output envelope.
 
 ## Results
 
-Figures from single-bench runs of 2026-12-20 (`signoff sim`), each at the
-commit named below the table. Trimmed figures come first, with bypass in
-parentheses. The model rows have no figure because the envelope model is
-not built yet.
+Figures from the CI run of commit a850bf7 (`bash .ci/run` in a clean clone
+with an empty HOME, 2026-12-20, 8 cores, 69 minutes), unless a note says
+otherwise. The whole-circuit rows simulate the extracted array (its lumped
+copy, `make extract`) with the receiver, tree and decoupling as schematics.
+Trimmed figures come first, with bypass in parentheses. The model rows have
+no figure because the envelope model is not built yet.
 
 | Row | Limit | tt | slow | fast | Source | Status |
 |---|---|---|---|---|---|---|
-| Output power at full code | at least 2 dBm | 6.41 (6.52) dBm [1] | 5.78 (5.95) dBm [2] | 7.02 (7.13) dBm [2] | tt schematic, slow and fast extracted | met |
-| Output power of the array alone, full code | at least 2 dBm | 6.86 dBm | 6.24 dBm | 7.33 dBm | extracted [3] | met |
-| Supply power at full code | at most 30 mW | 13.4 (13.5) mW [1] | | | schematic | met |
-| Static INL over nine codes | at most 0.8 LSB | 0.15 (0.14) [1] | 0.30 (0.20) [2] | 0.39 (0.14) [2] | tt schematic, slow and fast extracted | met |
-| INL of the array alone under mismatch, 30 samples at tt, untrimmed | at most 0.8 LSB | 0.098 to 0.128 (mean 0.109, sigma 0.008) [5] | | | extracted | met |
-| Step error, 16 to 63 | at most 0.6% FS | 0.195 (0.679) [1] | 0.148 (1.155) [2] | 0.220 (0.784) [2] | tt schematic, slow and fast extracted | met |
-| Step error cut by the predistorter (stretch) | at least 3 | 3.5 [1] | 7.8 [2] | 3.6 [2] | as above | met |
+| Output power at full code | at least 2 dBm | 6.56 (6.66) dBm | 5.78 (5.99) dBm | 7.03 (7.13) dBm | extracted array | met |
+| Output power of the array alone, full code | at least 2 dBm | 6.86 dBm | 6.24 dBm | 7.33 dBm | extracted array | met |
+| Supply power at full code | at most 30 mW | 14.5 (14.6) mW | | | extracted array | met |
+| Static INL over nine codes | at most 0.8 LSB | 0.26 (0.11) | 0.26 (0.22) | 0.40 (0.13) | extracted array | met |
+| Static INL under mismatch, 5 samples at tt | at most 0.8 LSB | 0.258 to 0.274 (0.105 to 0.120) | | | extracted array | met |
+| INL of the array alone under mismatch, 30 samples at tt, untrimmed | at most 0.8 LSB | 0.098 to 0.128 (mean 0.109, sigma 0.008) [1] | | | extracted array | met |
+| Step error, 16 to 63 | at most 0.6% FS | 0.200 (0.637) | 0.150 (0.910) | 0.240 (0.898) | extracted array | met |
+| Step error cut by the predistorter (stretch) | at least 3 | 3.2 | 6.1 | 3.7 | extracted array | met |
 | AM second harmonic at 1 MHz, 80% | at most -36 dBc | | | | model | not built |
 | Model against transistors | at most 3% | | | | model | not built |
-| LO receiver start-up at a 0.14 V LO | at most 200 ns | 4.74 ns | 5.99 ns | 3.60 ns | extracted [4] | met |
-| LO receiver phase margin | at least 45 deg | 91.2 deg | 85.2 deg | 96.9 deg | schematic [4] | met |
+| LO receiver start-up at a 0.14 V LO | at most 200 ns | 4.74 ns | 5.99 ns | 3.60 ns | extracted array | met |
+| LO receiver phase margin | at least 45 deg | 91.2 deg | 85.2 deg | 96.9 deg | schematic | met |
 | Logic setup slack, ss_100C_1v60, 5% derate | at least 0 ns | +0.247 ns | | | synthesis, unplaced | the routed flow rows are pending |
 
-- [1] `make top` on commit 6f4e20e, with the schematic array before it was
-  drawn and the first receiver.
-- [2] `signoff sim signoff/hulda.toml top --corner slow,fast` on commit
-  d765b62, with the extracted array and the first receiver.
-- [3] `signoff run signoff/dac_array.toml` on commit ed5aae3.
-- [4] `signoff sim signoff/hulda.toml lorx_startup lorx_loop` on commit
-  a93b111, which states the 0.14 V swing, with the receiver as it is now.
-- [5] `make mismatch` on commit 6ad676e (the mismatch note).
+- [1] `make mismatch` on commit 6ad676e (the mismatch note).
 
-The enables change at 270 deg of the LO cycle at the NAND inputs at tt
-(0 deg at the LO's rising edge there, so the middle of the LO-low half is
-270 deg), 219 deg at slow and 292 deg at fast. The receiver keeps every
-tree leaf within 45 to 55% duty down to a 0.14 V LO (peak-to-peak, open
-circuit behind 50 ohm) at the locked and the crossed corners, and the start-up
+The trimmed INL is above bypass because the trim's static term h_0 g
+carries the array's own shape, which the logic then applies. The enables
+change at 293 deg of the LO cycle at the NAND inputs at tt (0 deg at the
+LO's rising edge there), 261 deg at slow and 308 deg at fast. The clk_code
+phase was set for the first receiver, which put tt at 270 deg, the middle
+of the LO-low half. The resized receiver delays the LO less, and the phase
+has not been set again (`signoff/pending`). The receiver keeps every tree
+leaf within 45 to 55% duty down to a 0.14 V LO (peak-to-peak, open circuit
+behind 50 ohm) at the locked and the crossed corners, and the start-up
 bench runs at that swing. The NAND inputs see the LO inverted: a leaf is
 the fifth inversion from lo_in. `signoff/crossed.toml` runs the receiver,
-tree, array and decoupling at four crossed corners. `signoff/pending` lists
-every figure not met yet and every part not built yet.
+tree, array and decoupling at four crossed corners, where every row was
+met in the same CI run. `signoff/pending` lists every figure not met yet
+and every part not built yet.
 
 ## Set-up
 

@@ -66,9 +66,21 @@ keeps Magic's extraction for its row.
 
 ## CI
 
-The top bench at three corners and five mismatch samples, about 13.5 us of
-whole-circuit transient, is most of CI's CPU time. At the loaded rate of
-2.3 to 2.7 s/ns that is over 500 CPU-minutes, or over an hour on 8 cores,
-against the 30 minutes aimed at. The next cuts that keep every row are
-the capture plateaus (the architecture's first choice) and a trimmed run
-split into a staircase and a step run side by side.
+The CI run of commit a850bf7 (clean clone, empty HOME, 8 cores) took 69
+minutes: about 6 minutes of tests, timing, layout, the crossed corners and
+the array's own configuration, then 61 minutes for the benches of
+signoff/hulda.toml and 80 seconds for its planted fault. Its
+eight top runs (three corners, five mismatch samples) ran side by side,
+with these ngspice seconds on the lumped extraction:
+
+| Run | Simulated | Seconds | Seconds per ns |
+|---|---|---|---|
+| capture | 990 ns | 2208 to 2287 | 2.2 to 2.3 |
+| stiff reference | 238 ns | 649 to 678 | 2.7 to 2.8 |
+| trimmed, corners | 727 ns | 1292 to 1393 | 1.8 to 1.9 |
+| trimmed, mismatch samples | 543 ns | 1036 to 1083 | 1.9 to 2.0 |
+
+We have not measured the same run alone on an idle machine. The top bench
+is over 60 minutes of CI against the 30 aimed at. The next cuts that keep
+every row are the capture plateaus (the architecture's first choice) and a
+trimmed run split into a staircase and a step run side by side.

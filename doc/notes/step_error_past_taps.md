@@ -98,3 +98,20 @@ against 1.155% in bypass (cut 7.8) and 0.220% at fast against 0.784% (cut
 because h_0 g carries the array's static shape there. Both are within their
 limits, so the step error is met at every corner with this trim, and the
 refit and the fallback wait for their design review.
+
+## In CI
+
+The CI run of commit a850bf7 (extracted array, resized receiver) gave, per
+sample after the step in % of full scale:
+
+| Corner | Run | 0 | 1 | 2 | 3 | 4 | 5 |
+|---|---|---|---|---|---|---|---|
+| tt | bypass | -0.633 | -0.637 | -0.352 | -0.195 | -0.107 | -0.059 |
+| tt | trimmed | 0.122 | -0.200 | 0.063 | -0.166 | -0.103 | -0.056 |
+| slow | bypass | -0.910 | -0.590 | -0.322 | -0.176 | -0.097 | -0.053 |
+| slow | trimmed | -0.142 | -0.150 | 0.093 | -0.141 | -0.088 | -0.048 |
+| fast | bypass | -0.898 | -0.673 | -0.374 | -0.209 | -0.118 | -0.067 |
+| fast | trimmed | -0.147 | -0.240 | 0.048 | -0.185 | -0.109 | -0.059 |
+
+The worst is 0.200, 0.150 and 0.240% at tt, slow and fast against 0.6%,
+with cuts of 3.2, 6.1 and 3.7. The step error is met at every corner.
