@@ -30,12 +30,15 @@ top: packages extract
 # MISMATCH
 # 30 fixed-seed mismatch samples of the array-only staircase at typical, on
 # a stiff rail. The spread of INL and full-code amplitude is recorded in the
-# mismatch note.
+# mismatch note. The logs are not piped into tee, so that a failed sample
+# stops the target.
 MISMATCH_LOGS = build/signoff/mismatch.sim.array_staircase/spec/array_staircase/tt_sample_*/post.log
 mismatch: packages extract
 	mkdir -p build
-	$(SIGNOFF) sim -j $(JOBS) tb/mismatch.toml array_staircase --corner tt --samples 30 | tee build/mismatch.log
-	$(PYTHON) -m hulda.staircase --spread $(MISMATCH_LOGS) | tee -a build/mismatch.log
+	$(SIGNOFF) sim -j $(JOBS) tb/mismatch.toml array_staircase --corner tt --samples 30 > build/mismatch.log; \
+	  status=$$?; cat build/mismatch.log; exit $$status
+	$(PYTHON) -m hulda.staircase --spread $(MISMATCH_LOGS) >> build/mismatch.log; \
+	  status=$$?; tail -n 3 build/mismatch.log; exit $$status
 
 lorx: extract
 	$(SIGNOFF) sim signoff/hulda.toml lorx_startup lorx_loop --corner tt,slow,fast
