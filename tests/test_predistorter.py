@@ -4,15 +4,14 @@ import shutil
 import subprocess
 from pathlib import Path
 
-import numpy as np
 import pytest
 
 from hulda import predistorter
+from hulda.logic import random_registers, trimmed_registers
 from hulda.predistorter import RegisterFileError, Registers
 
 ROOT = Path(__file__).resolve().parents[1]
 RTL = ROOT / "rtl" / "hulda_logic.sv"
-CHECK_BENCH = ROOT / "tb" / "hulda_logic_check.sv"
 COSIM_WRAPPER = ROOT / "tb" / "hulda_cosim.sv"
 
 # Hand-computed case: Ac = h, Bc = h/2, so for the history (40, 20, 10, 63)
@@ -95,7 +94,7 @@ def test_max_droop_takes_each_tap_at_its_own_worst(taps):
 def test_max_droop_bounds_random_histories():
     rng = random.Random(11)
     for _ in range(20):
-        regs = _random_registers(rng)
+        regs = random_registers(rng)
         peak = predistorter.max_droop(regs)
         for _ in range(50):
             history = [rng.randrange(64) for _ in range(4)]
@@ -195,7 +194,7 @@ def test_register_file_text(tmp_path):
 def test_register_file_round_trip(tmp_path):
     rng = random.Random(3)
     path = tmp_path / "trim.hex"
-    for regs in [KNOWN] + [_random_registers(rng) for _ in range(20)]:
+    for regs in [KNOWN] + [random_registers(rng) for _ in range(20)]:
         predistorter.write_register_file(path, regs)
         assert predistorter.read_register_file(path) == regs
 
@@ -230,131 +229,7 @@ def test_register_file_rejects_binary(tmp_path):
         predistorter.read_register_file(path)
 
 
-# RTL AGAINST THE MODEL
-
-def _random_registers(rng, bypass=0):
-    return Registers(
-        bypass=bypass,
-        g1=rng.randrange(-2048, 2048),
-        g2=rng.randrange(-2048, 2048),
-        h=tuple(rng.randrange(-2048, 2048) for _ in range(4)),
-        dref=rng.randrange(1024),
-    )
-
-
-def _trimmed_registers(g1, g2, h):
-    bare = Registers(bypass=0, g1=g1, g2=g2, h=h, dref=0)
-    dref = -(-predistorter.max_droop(bare) // 16)
-    return Registers(bypass=0, g1=g1, g2=g2, h=h, dref=dref)
-
-
-def _code_sequence(rng, length):
-    codes = []
-    while len(codes) < length:
-        pattern = rng.randrange(4)
-        if pattern == 0:
-            codes += [rng.randrange(64) for _ in range(rng.randint(1, 20))]
-        elif pattern == 1:
-            codes += [rng.randrange(64)] * rng.randint(2, 8)
-        elif pattern == 2:
-            codes += [rng.choice((0, 63))] * rng.randint(1, 6)
-        else:
-            codes += [16] * 6 + [63] * 6
-    return codes[:length]
-
-
-def _vector_lines(regs, codes, resets):
-    levels = predistorter.run(codes, regs, resets)
-    pins = (regs.bypass, regs.g1 & 0xfff, regs.g2 & 0xfff, *(tap & 0xfff for tap in regs.h), regs.dref)
-    lines = []
-    for code, reset, level in zip(codes, resets, levels):
-        cells, half, quarter = predistorter.enables(level)
-        fields = (0 if reset else 1, code, *pins, cells, half, quarter)
-        lines.append(" ".join(f"{value:x}" for value in fields))
-    return lines
-
-
-def _segment(rng, regs, length):
-    """Cycles of one register set: reset first, then a reset in the middle."""
-    codes = _code_sequence(rng, length)
-    resets = [index < 2 for index in range(length)]
-    start = rng.randrange(length // 3, 2 * length // 3)
-    for index in range(start, start + rng.randint(1, 3)):
-        resets[index] = True
-    return _vector_lines(regs, codes, resets)
-
-
-# CLAMP LIMITS
-# The scale 1 - dref + d is placed on both sides of the scale at which y
-# first exceeds 4n and of the scale at which y first turns negative, for
-# every code that some register set can reach there. The history before
-# the code is 63, 63, 63 after a reset cycle.
-
-def _unclamped_level(code, excess):
-    return (4 * code * (predistorter.UNITY + excess) + 32768) >> 16
-
-
-def _clamp_targets(code):
-    over = next(e for e in range(-1, 70000) if _unclamped_level(code, e) > 4 * code)
-    under = next(e for e in range(0, -140000, -1) if _unclamped_level(code, e) < 0)
-    return (over - 1, over, under, under + 1)
-
-
-def _registers_for_excess(code, excess):
-    """Registers with d - 16 dref equal to excess for this code, or None."""
-    h0 = np.arange(-2048, 2048, dtype=np.int64)
-    for g1, g2, past in ((2047, 0, 0), (2047, 0, 1024), (2047, 0, 2047), (-2048, -2048, 2047)):
-        linear = (h0 * g1) >> 9
-        square = (h0 * g2) >> 9
-        history = Registers(bypass=0, g1=g1, g2=g2, h=(0, past, past, past), dref=0)
-        ac, bc = predistorter.tap_coefficients(history)
-        past_sum = sum(64 * ac[m] * 63 + bc[m] * 63 * 63 for m in (1, 2, 3))
-        droop = (64 * linear * code + square * code * code + past_sum) >> 12
-        dref = droop - excess
-        found = np.flatnonzero((dref % 16 == 0) & (dref >= 0) & (dref <= 16 * 1023))
-        if found.size:
-            index = found[0]
-            return Registers(bypass=0, g1=g1, g2=g2, h=(int(h0[index]), past, past, past),
-                             dref=int(dref[index]) // 16)
-    return None
-
-
-@pytest.fixture(scope="module")
-def clamp_cases():
-    cases = []
-    for code in range(1, 64):
-        for excess in _clamp_targets(code):
-            regs = _registers_for_excess(code, excess)
-            if regs is not None:
-                cases.append((regs, code, excess))
-    return cases
-
-
-def test_clamp_cases_sit_on_the_limits(clamp_cases):
-    assert len(clamp_cases) > 150
-    for regs, code, excess in clamp_cases:
-        d = predistorter.droop((code, 63, 63, 63), regs)
-        assert d - 16 * regs.dref == excess
-        level = predistorter.output_code(code, d, regs)
-        unclamped = _unclamped_level(code, excess)
-        assert level == min(max(unclamped, 0), 4 * code)
-
-
-def _register_sets():
-    rng = random.Random(2024)
-    return [
-        _random_registers(rng),
-        _random_registers(rng),
-        _random_registers(rng),
-        _random_registers(rng, bypass=1),
-        _trimmed_registers(920, -260, (640, 470, 310, 160)),
-        _trimmed_registers(1023, 0, (2047, 1500, 900, 300)),
-        Registers(bypass=0, g1=-2048, g2=-2048, h=(-2048,) * 4, dref=0),
-        Registers(bypass=0, g1=2047, g2=-2048, h=(2047,) * 4, dref=1023),
-        Registers(bypass=0, g1=-2048, g2=2047, h=(2047, -2048, 2047, -2048), dref=512),
-        Registers(bypass=0, g1=-2048, g2=-2048, h=(2047,) * 4, dref=1023),
-    ]
-
+# ICARUS
 
 def _require_icarus():
     missing = [tool for tool in ("iverilog", "vvp") if shutil.which(tool) is None]
@@ -371,74 +246,6 @@ def _compile(tmp_path, name, sources):
     )
     assert result.returncode == 0, result.stdout + result.stderr
     return image
-
-
-def _run_check(tmp_path, lines):
-    image = _compile(tmp_path, "hulda_logic_check", [RTL, CHECK_BENCH])
-    vectors = tmp_path / "vectors.hex"
-    vectors.write_text("\n".join(lines) + "\n")
-    return subprocess.run(
-        ["vvp", "-n", str(image), f"+vectors={vectors}"],
-        capture_output=True, text=True, timeout=600, cwd=tmp_path,
-    )
-
-
-def _figure(output, name):
-    match = re.search(rf"^{name} (\d+)$", output, re.MULTILINE)
-    assert match, f"no '{name}' line in the testbench output:\n{output}"
-    return int(match.group(1))
-
-
-@pytest.fixture(scope="module")
-def vector_lines(clamp_cases):
-    rng = random.Random(7)
-    lines = []
-    for regs in _register_sets():
-        lines += _segment(rng, regs, 560)
-    for regs, code, _ in clamp_cases:
-        codes = [0, 63, 63, 63, code, 0, 0]
-        lines += _vector_lines(regs, codes, [index == 0 for index in range(len(codes))])
-    return lines
-
-
-def test_rtl_matches_model(tmp_path, vector_lines):
-    assert len(vector_lines) > 5000
-    result = _run_check(tmp_path, vector_lines)
-    output = result.stdout + result.stderr
-    assert result.returncode == 0, output
-    assert _figure(output, "cycles") == len(vector_lines)
-    assert _figure(output, "mismatches") == 0, output
-    assert _figure(output, "unknown_outputs") == 0, output
-
-
-def test_check_bench_reports_a_wrong_expectation(tmp_path, vector_lines):
-    lines = list(vector_lines[:400])
-    fields = lines[300].split()
-    fields[-1] = "0" if fields[-1] == "1" else "1"
-    lines[300] = " ".join(fields)
-    result = _run_check(tmp_path, lines)
-    output = result.stdout + result.stderr
-    assert result.returncode != 0
-    assert _figure(output, "mismatches") == 1
-    assert "mismatch at line 301" in output
-
-
-def test_check_bench_rejects_a_short_line(tmp_path, vector_lines):
-    lines = list(vector_lines[:50])
-    lines[10] = "1 3f 0"
-    result = _run_check(tmp_path, lines)
-    assert result.returncode != 0
-    assert "line 11: 3 fields read" in result.stdout + result.stderr
-
-
-def test_check_bench_rejects_a_missing_file(tmp_path):
-    image = _compile(tmp_path, "hulda_logic_check", [RTL, CHECK_BENCH])
-    result = subprocess.run(
-        ["vvp", "-n", str(image), f"+vectors={tmp_path / 'none.hex'}"],
-        capture_output=True, text=True, timeout=60, cwd=tmp_path,
-    )
-    assert result.returncode != 0
-    assert "cannot open vector file" in result.stdout
 
 
 # CO-SIMULATION WRAPPER
@@ -483,7 +290,7 @@ def _write_codes(tmp_path, codes):
 
 
 def test_wrapper_plays_codes(tmp_path):
-    regs = _trimmed_registers(920, -260, (640, 470, 310, 160))
+    regs = trimmed_registers(920, -260, (640, 470, 310, 160))
     codes = [16] * 6 + [63] * 6 + [0, 1, 33, 62, 5]
     predistorter.write_register_file(tmp_path / "trim.hex", regs)
     _write_codes(tmp_path, codes)
