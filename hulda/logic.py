@@ -20,7 +20,8 @@ RESET_BENCH = ROOT / "tb" / "hulda_logic_reset.sv"
 # STIMULUS CONTRACT
 # The register pins change only while rst_n is low, rst_n stays low for
 # RESET_EDGES rising edges of a running clk_code, and the code stays 0 for
-# SETTLE_EDGES edges after release, so the pin products may take cycles.
+# SETTLE_EDGES edges after release, so that the RTL may form the pin
+# products over a few cycles.
 RESET_EDGES = 16
 SETTLE_EDGES = 8
 
@@ -37,7 +38,7 @@ RESET_SEEDS = (11, 12, 13)
 
 COMPILE_SECONDS = 120
 RUN_SECONDS = 300
-LISTED = 20                      # the check bench lists this many mismatches
+LISTED = 20                      # contract errors printed
 
 
 class BenchError(RuntimeError):

@@ -102,6 +102,6 @@ through the Resizer. We changed the following:
 - ABC's classic `map` is used, because its default script rebuilt the prefix
   adders as ripple chains of maj3 cells at this corner.
 
-The bit-exact model in hulda/predistorter.py and the Icarus check in
-tests/test_predistorter.py pass on the restructured RTL, including the clamp
-limits for every code where a register set reaches them.
+The restructured RTL matches the bit-exact model in hulda/predistorter.py
+on the logic bench, including the clamp limits for every code where a
+register set reaches them.
