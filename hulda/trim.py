@@ -160,14 +160,18 @@ def check_capture(codes, envelope):
     return codes.astype(int), envelope
 
 
+def delayed_codes(x, rows):
+    return [x[rows - tap] for tap in range(TAPS)]
+
+
 def regressors(codes):
     x = np.asarray(codes, dtype=float)
     rows = np.arange(TAPS - 1, len(x) - 1)
     current = x[rows]
     columns = [current]
     for order in ORDERS:
-        for tap in range(TAPS):
-            columns.append(-current * x[rows - tap] ** order)
+        for column in delayed_codes(x, rows):
+            columns.append(-current * column**order)
     columns.append(current - x[rows - 1])
     columns.append(x[rows + 1] - current)
     return rows, np.column_stack(columns)
@@ -210,9 +214,8 @@ def fit(codes, envelope, weights=None):
 # FACTORISATION
 # The past taps a_j1 to a_j3 hold the supply network alone. The current tap
 # also holds the array's own static shape, which no capture can tell apart
-# from h_0 g, so g is taken from the past taps only and h_0 is the projection
-# of the current tap on g. The rest of the current tap is static shape that
-# the logic cannot apply, and it is reported.
+# from h_0 g, so g is taken from the past taps only. The rest of the current
+# tap is static shape that the logic cannot apply, and it is reported.
 #
 # The SVD is taken on a_jm 63^j, in full-scale units, so that both orders count
 # by their droop at full code. In code units the j = 2 row counts 63 times
@@ -248,8 +251,17 @@ def factor(droop):
         raise TrimError("the fitted droop of the past taps is zero")
     direction = left[:, 0]
 
+    # h_0 is fitted at the INL codes to the endpoint-corrected residue
+    # n r(n) - n r(63), where r = c - h_0 g and c is the current tap. A
+    # projection of c on g puts the bow's share along g into the static
+    # correction, and that left the trimmed INL worse than bypass.
+    level = np.array(INL_CODES, dtype=float) / FULL_CODE
+    endpoint = level[:, None] * (level[:, None] ** np.array(ORDERS) - 1)
+    bowed = endpoint @ current
+
     def taps(g):
-        return (current @ g) / (g @ g), (past.T @ g) / (g @ g)
+        shape = endpoint @ g
+        return (bowed @ shape) / (shape @ shape), (past.T @ g) / (g @ g)
 
     full = float(np.sum(direction))
     g = direction / full if abs(full) > 1e-12 else None
@@ -295,9 +307,9 @@ def refine(codes, envelope, weights, g):
     x = codes.astype(float)
     rows = np.arange(TAPS - 1, len(x) - 1)
     current = x[rows]
-    past = [x[rows - tap] for tap in range(1, TAPS)]
-    free = [current] + [-current * current**order for order in ORDERS]
-    free += [current - past[0], x[rows + 1] - current]
+    own, *past = delayed_codes(x, rows)
+    free = [current] + [-current * own**order for order in ORDERS]
+    free += [current - x[rows - 1], x[rows + 1] - current]
     root = np.sqrt(np.asarray(weights, dtype=float)[rows])
     full_scale = np.array([FULL_CODE ** order for order in ORDERS], dtype=float)
 

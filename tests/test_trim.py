@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from hulda import predistorter, trim
+from hulda import measure, predistorter, trim
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -148,6 +148,29 @@ def test_reversed_taps_fail_the_check(result):
     assert not within(result.h, tuple(reversed(h)))
 
 
+def test_fit_recovers_droop_coefficients(plan):
+    fitted = trim.fit(plan.codes, synthetic_envelope(plan.codes, CASE, truncation=True))
+    g1, g2, h = coefficients(CASE)
+    assert within(np.ravel(fitted.droop), np.outer((g1, g2), h).ravel())
+    assert within([fitted.gain, fitted.b1, fitted.b2], [CASE["gain"], CASE["b1"], CASE["b2"]])
+
+
+# The refit recovers g and h_1..h_3 from any start, so the tap order is
+# reversed where both the free fit and the refit take their columns.
+def test_reversed_tap_order_trim_fails_the_check(plan, monkeypatch):
+    forward = trim.delayed_codes
+    monkeypatch.setattr(trim, "delayed_codes", lambda x, rows: forward(x, rows)[::-1])
+    envelope = synthetic_envelope(plan.codes, CASE)
+    fitted = trim.fit(plan.codes, envelope)
+    result = trim.trim(plan.codes, envelope)
+
+    g1, g2, h = coefficients(CASE)
+    assert not within(np.ravel(fitted.droop), np.outer((g1, g2), h).ravel())
+    _, h = normalised_truth(CASE)
+    assert not within(result.h, h)
+    assert within(result.h, tuple(reversed(h)))
+
+
 def test_truncation_terms_leave_droop_in_place(plan):
     clean = trim.trim(plan.codes, synthetic_envelope(plan.codes, CASE))
     cut = trim.trim(plan.codes, synthetic_envelope(plan.codes, CASE, truncation=True))
@@ -167,13 +190,22 @@ def test_static_bow_and_transition_leave_g_and_past_taps(plan):
     assert within(result.h[1:], h[1:])
     assert within([result.b1], [case["b1"]])
 
-    # h_0 takes the bow's projection on g, and the rest is the residue
+    # h_0 is the least-squares minimum of the endpoint-corrected residue at
+    # the INL codes, and the rest of the current tap is the residue
+    codes = np.array(trim.INL_CODES, dtype=float)
+    c1, c2 = case["bow"]
+
+    def squares(h0):
+        residue = c1 * codes + c2 * codes**2 + (h[0] - h0) * (g[0] * codes + g[1] * codes**2)
+        return np.sum((codes * (residue - residue[-1])) ** 2)
+
+    step = 1e-3 * abs(h[0])
+    assert squares(result.h[0]) < squares(result.h[0] - step)
+    assert squares(result.h[0]) < squares(result.h[0] + step)
+
     full_scale = np.array([63.0, 63.0**2])
-    g_full = np.array(g) * full_scale
-    bow_full = np.array(case["bow"]) * full_scale
-    share = bow_full @ g_full / (g_full @ g_full)
-    assert within([result.h[0]], [h[0] + share])
-    assert np.allclose(result.current_residue, bow_full - share * g_full, rtol=0.02, atol=1e-6)
+    expected = (np.array(case["bow"]) + (h[0] - result.h[0]) * np.array(g)) * full_scale
+    assert np.allclose(result.current_residue, expected, rtol=0.02, atol=1e-6)
     assert abs(result.current_residue[1]) > 0.01
 
 
@@ -194,20 +226,31 @@ def test_first_cycle_ramp(plan):
     assert np.all(np.abs(whole[1:] - seven[1:]) < over / 2)
 
 
+# In full-scale units with u = n/63, the endpoint-corrected residue is
+# n (u - 1) (3 + u - h_0) for g = u and n (u - 1) (3 + u - h_0 (u + 1)) for
+# g = u^2, with c = 2u + u^2 in both.
 def test_past_ratio_and_residue_of_known_matrices():
+    codes = np.array(trim.INL_CODES, dtype=float)
+    u = codes / 63
+    weight = (codes * (u - 1)) ** 2
+
     droop = np.array([[2, 1, 0, 0], [1, 0, 0.5, 0]]) / np.array([[63.0], [63.0**2]])
     factors = trim.factor(droop)
+    h0 = 3 + np.sum(weight * u) / np.sum(weight)
+    assert h0 == pytest.approx(3.50, abs=0.01)
     assert factors.past_ratio == pytest.approx(0.5)
     assert factors.g == pytest.approx((1 / 63, 0.0), abs=1e-15)
-    assert factors.h == pytest.approx((2.0, 1.0, 0.0, 0.0), abs=1e-12)
-    assert factors.current_residue == pytest.approx((0.0, 1.0), abs=1e-12)
+    assert factors.h == pytest.approx((h0, 1.0, 0.0, 0.0), abs=1e-12)
+    assert factors.current_residue == pytest.approx((2.0 - h0, 1.0), abs=1e-12)
 
     droop = np.array([[2, 0.5, 0, 0], [1, 0, 1, 0]]) / np.array([[63.0], [63.0**2]])
     factors = trim.factor(droop)
+    h0 = np.sum(weight * (3 + u) * (u + 1)) / np.sum(weight * (u + 1) ** 2)
+    assert h0 == pytest.approx(2.31, abs=0.01)
     assert factors.past_ratio == pytest.approx(0.5)
     assert factors.g == pytest.approx((0.0, 1 / 63**2), abs=1e-15)
-    assert factors.h == pytest.approx((1.0, 0.0, 1.0, 0.0), abs=1e-12)
-    assert factors.current_residue == pytest.approx((2.0, 0.0), abs=1e-12)
+    assert factors.h == pytest.approx((h0, 0.0, 1.0, 0.0), abs=1e-12)
+    assert factors.current_residue == pytest.approx((2.0, 1.0 - h0), abs=1e-12)
 
 
 def test_factor_takes_g_from_past_taps_only():
@@ -241,6 +284,22 @@ def test_cancelling_bow_scaled_to_pin_headroom():
     assert np.allclose(np.outer(factors.g, factors.h), np.outer(g_true, h_true), rtol=1e-9, atol=1e-15)
     g1, g2, taps = trim.quantise(factors.g, factors.h)
     assert max(abs(g1), abs(g2)) <= 2047
+
+
+# g = (1, -0.95) of full scale puts g(63) at 0.05, so g(63) = 1 would leave
+# the pins and the trim takes the headroom scale.
+def test_fallback_scale_end_to_end(plan):
+    case = load_case("fallback_scale")
+    result = trim.trim(plan.codes, synthetic_envelope(plan.codes, case))
+    g1, g2, h = coefficients(case)
+
+    assert max(abs(result.g[0]) * 63, abs(result.g[1]) * 63**2) == pytest.approx(trim.G_HEADROOM)
+    assert within(np.outer(result.g, result.h).ravel(), np.outer((g1, g2), h).ravel())
+    assert result.registers.h == (655, -437, -262, -131)
+
+    trimmed = np.max(np.abs(step_errors(case, plan.codes, result.registers, truncation=False)))
+    bypass = np.max(np.abs(step_errors(case, plan.codes, BYPASS, truncation=False)))
+    assert 3 * trimmed <= bypass
 
 
 def test_refit_that_does_not_settle_refused(plan, monkeypatch):
@@ -294,6 +353,39 @@ def test_prediction_matches_trimmed_run(plan, budget):
 
     predicted = step_errors(budget, codes, registers)
     assert np.max(np.abs(predicted - measured)) < 2e-4
+
+
+# INL AFTER TRIM
+# The trimmed level at code n is the settled envelope times y/(4n), with y
+# from the logic's own rounding.
+def settled_inl(case, registers):
+    levels = [0.0]
+    for code in trim.INL_CODES[1:]:
+        envelope = synthetic_envelope([code] * 24, case)[-1]
+        y = predistorter.output_code(code, predistorter.droop((code,) * 4, registers), registers)
+        levels.append(envelope * y / (4 * code))
+    return measure.inl_lsb(trim.INL_CODES, levels)
+
+
+# In bypass the static bow case gives n - a n^2 - b n^3 with a = 3.194e-4 and
+# b = -2.726e-6, whose endpoint error peaks at code 16 with 0.0789 LSB (hand
+# calculation).
+def test_settled_inl_known_answer():
+    assert settled_inl(load_case("static_bow"), BYPASS) == pytest.approx(0.0789, abs=5e-4)
+
+
+TRIMMED_INL_CASES = {
+    "static_bow": dict(truncation=True),
+    "budget_droop": dict(truncation=True, window="tester"),
+    "first_cycle_ramp": dict(window="tester"),
+}
+
+
+@pytest.mark.parametrize("name", list(TRIMMED_INL_CASES))
+def test_trimmed_inl(name, plan):
+    case = load_case(name)
+    result = trim.trim(plan.codes, synthetic_envelope(plan.codes, case, **TRIMMED_INL_CASES[name]))
+    assert settled_inl(case, result.registers) <= 0.2
 
 
 # QUANTISATION AND D_REF
@@ -383,6 +475,19 @@ def test_settled_full_code_on_quarter_step(result):
     assert abs(output - round(output)) <= 0.04
     assert result.on_step
     assert result.settled_output == output
+
+
+# The unraised full-code output of this case lies 0.062 quarter LSB from a
+# step (run), between the tolerance and twice it.
+def test_dref_raise_reaches_step_tolerance(plan):
+    result = trim.trim(plan.codes, synthetic_envelope(plan.codes, load_case("dref_offset")))
+    regs = result.registers
+    unraised = trim.settled_output(dataclasses.replace(regs, dref=regs.dref - result.dref_raise))
+    assert 0.04 < abs(unraised - round(unraised)) <= 0.08
+
+    assert result.dref_raise > 0
+    assert abs(result.settled_output - round(result.settled_output)) <= 0.04
+    assert result.on_step
 
 
 def test_coefficient_too_wide_refused(plan):
