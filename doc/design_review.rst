@@ -184,3 +184,46 @@ stands in ``signoff/pending``.
      - The nfet is 2.7 um, 1.06 kohm against the pfet's 1.11 kohm in the
        same DC run.
      - The ``inl`` and ``pout`` rows.
+   * - 17
+     - Review of the trim as built, by a reviewer with no part in it. h_0
+       was the projection of the current tap on g in full-scale coefficient
+       space, so the static bow's share along g entered the static
+       correction. The trimmed synthetic INL was 0.330 LSB on the static bow
+       case against 0.079 in bypass, and 0.446 on the budget droop against
+       0.044.
+     - moderate
+     - h_0 is the least-squares fit of n r(n) - n r(63) at the nine INL
+       codes, with r(n) = c(n) - h_0 g(n). The INL is then 0.143 and 0.134
+       LSB, and the step error is unchanged (0.138 and 0.209%).
+     - ``tests/test_trim.py``: ``test_trimmed_inl``,
+       ``test_settled_inl_known_answer``. The ``inl`` row.
+   * - 18
+     - Review of the trim as built, by a reviewer with no part in it. The
+       fallback scale had no end-to-end test. With g = (1, -0.95) of full
+       scale, negating g without recomputing the taps gave h pins of
+       (-655, 437, 262, 131) and a step error of 0.946% against 0.542% in
+       bypass, and passed every test.
+     - moderate
+     - None to the design. A synthetic capture that takes the fallback
+       scale, with h_m g_j within 2% and the step error at most a third
+       of bypass (0.146%).
+     - ``tests/test_trim.py``: ``test_fallback_scale_end_to_end``.
+   * - 19
+     - Review of the trim as built, by a reviewer with no part in it. The
+       reversed-tap test compared results with reversed truth only. A
+       reversed tap order or a sign error in the free fit's columns left
+       every register the same, because the refit settles from any start.
+     - low
+     - The free fit and the refit take their delayed-code columns from one
+       function. A known-answer test of the free fit, and a trim with that
+       order reversed, which must fail the 2% check.
+     - ``tests/test_trim.py``: ``test_fit_recovers_droop_coefficients``,
+       ``test_reversed_tap_order_trim_fails_the_check``.
+   * - 20
+     - Review of the trim as built, by a reviewer with no part in it. The
+       0.04 quarter-LSB tolerance of the d_ref raise was not pinned, and a
+       tolerance of 0.08 passed every test.
+     - low
+     - None to the design. A capture whose unraised full-code output lies
+       0.0615 quarter LSB from a step, raised to 0.0156.
+     - ``tests/test_trim.py``: ``test_dref_raise_reaches_step_tolerance``.
