@@ -58,7 +58,8 @@ layout:
 	$(PYTHON_EXE) layout/dac_array.py build/layout/dac_array.gds
 
 # Magic's extraction of the drawn array, and the copy that the whole-circuit
-# benches simulate, with the smallest coupling capacitors moved to ground.
+# benches simulate, with the smallest coupling capacitors moved to ground
+# and the fingers of each transistor merged into one instance.
 extract: layout
 	$(SIGNOFF) extract signoff/dac_array.toml dac_array
 	$(PYTHON) layout/lump_extraction.py build/extracted/dac_array.spice build/extracted/dac_array_lumped.spice

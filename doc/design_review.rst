@@ -2,7 +2,8 @@ Design review
 =============
 
 The plan was reviewed against the requirements alone, by reviewers who had no
-part in it, and the first circuit was reviewed as built (rows 8 to 16). Each
+part in it, the first circuit was reviewed as built (rows 8 to 16), and so
+was the trim (rows 17 to 20). Each
 finding below has a failing case that was worked through the plan or the
 circuit, and the fix that the design now carries. The last column names what
 covers the fix in this project. Where that is a figure not yet met, the row
@@ -109,7 +110,8 @@ stands in ``signoff/pending``.
      - serious
      - The capture is read over the last seven LO cycles of each sample. g
        is the largest singular vector of the past taps, refitted on the
-       weighted capture, and h_0 is the projection of the current tap on g.
+       weighted capture. h_0 was the projection of the current tap on g,
+       and is now fitted at the INL codes (row 17).
      - ``tests/test_trim.py``:
        ``test_static_bow_and_transition_leave_g_and_past_taps``,
        ``test_budget_step_error``. ``tests/test_top.py``:

@@ -29,7 +29,7 @@ TESTER_SKIP_CYCLES = 1
 # It was set once at typical, from the LO phase at the NAND inputs, so that
 # the enables change in the middle of the LO-low half there. Other corners
 # keep it, and the bench prints the phase that results.
-CLOCK_PHASE = 0.574e-9
+CLOCK_PHASE = 0.504e-9
 FIRST_EDGE = 4 * CODE_PERIOD + CLOCK_PHASE  # edge that samples codes[0]
 CLOCK_EDGE = 100e-12
 
@@ -46,7 +46,10 @@ ENABLE_RESISTANCE = 1e3  # sky130_fd_sc_hd__buf_2 output
 BRIDGE_EDGE = 100e-12
 # XSPICE devices force trtol to 1, and xtrtol sets it back to the default.
 SIMULATOR_OPTIONS = ".option klu reltol=2e-3 abstol=1e-10 vntol=1e-5 xtrtol=7"
-MAX_STEP = 20e-12
+# 30 ps against 20 ps moved Pout by 0.009 dB and the first sample after a
+# step by 0.02% of full scale, less than 20 against 10 ps did, and saved a
+# quarter of the run (short runs at tt, CPU note).
+MAX_STEP = 30e-12
 # The probe sits in the tree, because an extracted array is flat and its
 # devices are renumbered.
 PROBE_DEVICE = "@m.xcore.xtree.xroot_n.msky130_fd_pr__nfet_01v8[delvto]"
@@ -231,14 +234,16 @@ def network_delay(result, codes, enable_delay):
     """Envelope delay from rf_out to the load, from the 50% points of the first code step."""
     first = next((index for index, code in enumerate(codes) if code > 0), None)
     edge = FIRST_EDGE + (first + LATENCY) * CODE_PERIOD + enable_delay
-    hop = LO_PERIOD / 16
-    # The first eight windows end before the edge, so that the low level
-    # holds none of the step.
-    times = edge + np.arange(-24, 48) * hop
+    # The windowed amplitude is not linear in the window's start, so the
+    # hop is kept short to hold the interpolation error to a few ps.
+    hop = LO_PERIOD / 64
+    # The first 32 windows end before the edge, so that the low level holds
+    # none of the step.
+    times = edge + np.arange(-96, 192) * hop
     middles = []
     for name in ("rf", "load"):
         levels = measure.envelope(result["t"], result[name], times, LO_PERIOD, LO_HZ)
-        low, high = levels[:8].mean(), levels[-8:].mean()
+        low, high = levels[:32].mean(), levels[-32:].mean()
         above = np.nonzero(levels > (low + high) / 2)[0]
         if not high > 2 * low or not len(above) or above[0] == 0:
             raise BenchError(f"no clean code step on {name} near {edge * 1e9:.3f} ns")
@@ -360,9 +365,12 @@ def main():
         samples = {
             "trimmed": 100 * (window / full - reference_window / reference_full),
             "bypass": 100 * (bypass_window / bypass_full - reference_window / reference_full),
+            "trimmed_envelope": window / full,
+            "bypass_envelope": bypass_window / bypass_full,
+            "reference_envelope": reference_window / reference_full,
         }
         (folder / "step_samples.json").write_text(
-            json.dumps({run: [round(float(value), 4) for value in values] for run, values in samples.items()}) + "\n")
+            json.dumps({run: [round(float(value), 6) for value in values] for run, values in samples.items()}) + "\n")
 
     # run records
     figures["enable_phase_deg"] = enable_phase(results["trimmed"], trimmed_delay, vdd)

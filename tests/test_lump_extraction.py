@@ -79,3 +79,47 @@ def test_refuses_bad_netlist(change):
 
 def test_missing_file_fails(tmp_path):
     assert lump_extraction.main([str(tmp_path / "missing.spice"), str(tmp_path / "out.spice")]) == 2
+
+
+FINGERS = """.subckt cell in out vdd vss
+X0 vdd in out vdd sky130_fd_pr__pfet_01v8 ad=0.3 pd=2.6 as=0.3 ps=2.6 w=2.3 l=0.15
+X1 out in vdd vdd sky130_fd_pr__pfet_01v8 ad=0.6 pd=5.2 as=0.3 ps=2.6 w=2.3 l=0.15
+X2 vdd in out vdd sky130_fd_pr__pfet_01v8 ad=0.3 pd=2.6 as=0.6 ps=5.2 w=2.3 l=0.15
+X3 vss in out vss sky130_fd_pr__nfet_01v8 ad=0.1 pd=1.2 as=0.1 ps=1.2 w=0.9 l=0.15
+X4 vss out in vss sky130_fd_pr__nfet_01v8 ad=0.1 pd=1.2 as=0.1 ps=1.2 w=0.9 l=0.15
+X5 vss in out vss sky130_fd_pr__nfet_01v8 ad=0.1 pd=1.2 as=0.1 ps=1.2 w=0.45 l=0.15
+C0 out vss 1f
+.ends cell
+"""
+
+
+def transistors(lines):
+    return [line.split() for line in lines if line.startswith("X")]
+
+
+def test_fingers_merge_into_one_instance():
+    result, fingers, instances = lump_extraction.merge_fingers(FINGERS.splitlines(keepends=True))
+    assert (fingers, instances) == (6, 4)
+    merged = transistors(result)[0]
+    values = dict(word.split("=") for word in merged[6:])
+    assert merged[1:6] == ["vdd", "in", "out", "vdd", "sky130_fd_pr__pfet_01v8"]
+    assert float(values["ad"]) == pytest.approx(0.4) and float(values["as"]) == pytest.approx(0.4)
+    assert float(values["pd"]) == pytest.approx(3.4667, abs=1e-4)
+    assert (values["w"], values["m"], values["mult"]) == ("2.3", "3", "3")
+
+
+def test_other_gate_or_width_stays_apart():
+    result, _, _ = lump_extraction.merge_fingers(FINGERS.splitlines(keepends=True))
+    nfets = [words for words in transistors(result) if "nfet" in words[5]]
+    assert len(nfets) == 3
+    assert not any(word.startswith("m=") for words in nfets for word in words)
+    assert result[-2].startswith("C0") and result[-1].startswith(".ends")
+
+
+@pytest.mark.parametrize("change", ["ad=0.3 pd=2.6 as=0.3 ps=2.6 w=2.3", "ad=0.3 pd=2.6 as=0.3 ps=2.6 w=x"])
+def test_fingers_refuse_garbled_transistor(change):
+    text = FINGERS.replace("ad=0.3 pd=2.6 as=0.3 ps=2.6 w=2.3", change.replace(" w=2.3", ""), 1)
+    if "w=x" in change:
+        text = FINGERS.replace("ad=0.3 pd=2.6 as=0.3 ps=2.6 w=2.3", "ad=0.3 pd=2.6 as=x ps=2.6 w=2.3", 1)
+    with pytest.raises(lump_extraction.ExtractionError):
+        lump_extraction.merge_fingers(text.splitlines(keepends=True))

@@ -14,10 +14,9 @@ products h_m g_j, which the scale does not change. On that capture the trim
 then gives g1 = -1560, g2 = 1497, h = (1148, 47, -3, 34) and d_ref = 3.
 
 Since g is taken from the past taps, the same rule is applied to the
-refitted g, with h_0 the projection of the current tap on g. The static shape
-no longer enters g, so g(63) = 1 overflows the pins only where the past taps'
-own g(63) is near zero. The bow's projection on g still enters h_0, and so
-the test that the settled full-code droop is positive.
+refitted g. The static shape no longer enters g, so g(63) = 1 overflows the
+pins only where the past taps' own g(63) is near zero.
 
-This changes the trim that the architecture describes, so it stands in the
-pending list until it has had the same review as the plan.
+The refit and this scale were reviewed with the trim as built (design
+review rows 17 to 20). The review kept both, and h_0 is now fitted at the
+nine INL codes instead of projected on g (trim review note).
