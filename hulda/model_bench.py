@@ -1,0 +1,222 @@
+import json
+import re
+import resource
+import subprocess
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+
+import numpy as np
+
+from hulda import measure, model, predistorter, top, trim
+
+# BLOCK TABLE RUN
+# The receiver, tree and array on the stiff supply, one code period a code,
+# read over the last seven LO cycles. The first sample is a second code 0, so
+# that the table's code 0 follows a code 0.
+TABLE_CODES = (0, 8, 16, 24, 32, 40, 48, 56, 62, 63)
+TABLE_LEAD = [0]
+
+# FULL-CODE TRANSISTOR RUN
+AGREEMENT_CODES = [0] + [trim.FULL_CODE] * 6
+
+# DECAP RUNS
+DECAP_AC_DECK = top.ROOT / "tb" / "decap_ac.sp"
+CHANNEL_PROBE_V = 10e-3
+# A channel fed from both ends and spread along its length presents R/12.
+CHANNEL_SHARE = 12
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+# NGSPICE
+def ngspice(settings, name, deck):
+    folder = settings["folder"] / name
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / f"{name}.sp").write_text(deck)
+    started = time.monotonic()
+    with open(folder / f"{name}.log", "w") as log:
+        done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+    text = (folder / f"{name}.log").read_text(errors="replace")
+    errors = [line for line in text.splitlines() if re.search(r"^\s*(Error|ERROR)|simulation\(s\) aborted", line)]
+    if done.returncode != 0 or errors:
+        raise BenchError(f"ngspice {name} run failed ({errors[:2] or 'exit ' + str(done.returncode)})")
+    return text, time.monotonic() - started
+
+
+def printed(text, name):
+    values = re.findall(rf"^{name}\s*=\s*(\S+)", text, re.M)
+    if len(values) != 1:
+        raise BenchError(f"the run printed {len(values)} values of {name}, not one")
+    try:
+        return float(values[0])
+    except ValueError:
+        raise BenchError(f"{name} = {values[0]} is not a number") from None
+
+
+# DECAP
+def decap_ac(settings):
+    lines = DECAP_AC_DECK.read_text().splitlines()
+    deck = "\n".join([lines[0], f'.include "{settings["header"]}"', f'.include "{settings["netlist"]}"', *lines[1:]])
+    text, seconds = ngspice(settings, "decap_ac", deck + "\n")
+    return printed(text, "decap_pf") * 1e-12, printed(text, "decap_esr_ohm"), seconds
+
+
+def decap_fingers(netlist):
+    """Drain, gate, source, body and parameters of each MOS capacitor line of decap_grid."""
+    body = re.search(r"^\.subckt\s+decap_grid\b.*?$(.*?)^\.ends", netlist, re.M | re.S | re.I)
+    if not body:
+        raise BenchError("the netlist holds no decap_grid")
+    fingers = []
+    for line in body[1].splitlines():
+        fields = line.split()
+        if len(fields) > 6 and fields[0].lower().startswith("x") and fields[5] == "sky130_fd_pr__nfet_01v8":
+            parameters = dict(field.split("=", 1) for field in fields[6:] if "=" in field)
+            if not {"w", "l", "m"} <= set(parameters):
+                raise BenchError(f"decap_grid line {line!r} lacks w, l or m")
+            fingers.append(parameters)
+    if not fingers:
+        raise BenchError("decap_grid holds no nfet_01v8 capacitor")
+    return fingers
+
+
+def channel_deck(settings, fingers):
+    lines = ["* decap finger channel resistance", f'.include "{settings["header"]}"', "vgate gate 0 {vdd}"]
+    for index, parameters in enumerate(fingers):
+        single = " ".join(f"{key}={value}" for key, value in parameters.items() if key != "m")
+        lines += [f"vdrain{index} drain{index} 0 {CHANNEL_PROBE_V:g}",
+                  f"xfinger{index} drain{index} gate 0 0 sky130_fd_pr__nfet_01v8 {single}"]
+    lines += [".control", "set num_threads=1", "op"]
+    for index in range(len(fingers)):
+        lines += [f"let finger{index}_ohm = {CHANNEL_PROBE_V:g}/(-i(vdrain{index}))", f"print finger{index}_ohm"]
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def decap_channel(settings):
+    """Channel ESR of the bank from a DC run of one finger of each capacitor line."""
+    fingers = decap_fingers(settings["netlist"].read_text())
+    text, seconds = ngspice(settings, "decap_channel", channel_deck(settings, fingers))
+    conductance, finger_ohms = 0.0, []
+    for index, parameters in enumerate(fingers):
+        ohm = printed(text, f"finger{index}_ohm")
+        if not ohm > 0:
+            raise BenchError(f"finger {index} channel resistance {ohm} ohm is not positive")
+        finger_ohms.append(ohm)
+        conductance += CHANNEL_SHARE * model.spice_value(parameters["m"]) / ohm
+    return 1 / conductance, finger_ohms, seconds
+
+
+def decap(settings):
+    capacitance, ac_esr, ac_seconds = decap_ac(settings)
+    channel, finger_ohms, dc_seconds = decap_channel(settings)
+    return {"c": capacitance, "ac_esr": ac_esr, "channel_esr": channel, "esr": ac_esr + channel,
+            "finger_ohm": finger_ohms[0], "seconds": ac_seconds + dc_seconds}
+
+
+# BLOCK TABLE
+def phasors(t, v, starts, period, frequency):
+    """Single-bin LO phasor of each window, on the grid that measure.envelope uses."""
+    points = max(measure.POINTS_PER_CYCLE, int(np.ceil(measure.POINTS_PER_CYCLE * period * frequency)))
+    offsets = np.arange(points) * (period / points)
+    values = []
+    for start in starts:
+        measure.check_window(t, start, start + period)
+        grid = start + offsets
+        samples = np.interp(grid, t, v)
+        values.append(np.sum(samples * np.exp(-2j * np.pi * frequency * grid)) * 2 / points)
+    return np.array(values)
+
+
+def table_from_run(result, codes, settings):
+    skip = top.TESTER_SKIP_CYCLES * top.LO_PERIOD
+    amplitudes, starts, _ = top.envelopes(result, codes, settings["vccd"], top.TESTER_SKIP_CYCLES)
+    read = slice(len(TABLE_LEAD), None)
+    window = top.CODE_PERIOD - skip
+    currents = [measure.window_mean(result["t"], result["current"], start + skip, start + top.CODE_PERIOD)
+                for start in starts[read]]
+    angles = np.degrees(np.angle(phasors(result["t"], result["load"], starts[read] + skip, window, top.LO_HZ)))
+    return model.Table(TABLE_CODES, settings["vdd"], tuple(currents), tuple(amplitudes[read]),
+                       tuple(np.unwrap(angles, period=360)))
+
+
+def table_run(settings, codes=TABLE_CODES, name="table"):
+    run_codes = TABLE_LEAD + list(codes)
+    # The stiff-supply deck of the top bench is its reference run.
+    result = top.simulate("reference", settings, run_codes, top.bypass_registers())
+    table = table_from_run(result, run_codes, settings)
+    model.write_table(settings["folder"] / f"{name}.csv", table)
+    return model.read_table(settings["folder"] / f"{name}.csv"), result["seconds"]
+
+
+# MAIN
+def main():
+    settings = top.corner()
+    folder = settings["folder"]
+    figures, started = {}, resource.getrusage(resource.RUSAGE_CHILDREN)
+
+    # block runs side by side
+    with ThreadPoolExecutor(2) as pool:
+        table_future = pool.submit(table_run, settings)
+        decap_future = pool.submit(decap, settings)
+        table, table_seconds = table_future.result()
+        bank = decap_future.result()
+    network = model.bench_network(bank["c"], bank["esr"])
+    envelope_model = model.Model(table, network)
+
+    # trim on the model's capture
+    capture_codes, capture = envelope_model.capture()
+    top.write_capture(folder, capture_codes, capture)
+    try:
+        trimmed = trim.trim(capture_codes, capture)
+    except trim.TrimError as error:
+        raise BenchError(f"the trim refused the model's capture: {error}") from None
+    trim.write_trim(trimmed, folder / "trim")
+    registers = trimmed.registers
+
+    # AM
+    figures["am_h2_dbc"] = model.sideband_dbc(envelope_model.am(registers))
+    figures["am_h2_dbc_bypass"] = model.sideband_dbc(envelope_model.am(model.bypass_registers()))
+
+    # full code on transistors, trimmed
+    result = top.simulate("trimmed", settings, AGREEMENT_CODES, registers)
+    amplitudes, _, _ = top.envelopes(result, AGREEMENT_CODES, settings["vccd"])
+    transistor = measure.settled_level(amplitudes)
+    modelled = envelope_model.run(AGREEMENT_CODES, registers)
+    full = measure.settled_level(modelled.whole)
+    bypass_full = measure.settled_level(envelope_model.run(AGREEMENT_CODES, model.bypass_registers()).whole)
+    figures["agreement_pct"] = model.agreement_pct(full, transistor)
+    figures["full_code_model_v"] = full
+    figures["full_code_transistor_v"] = transistor
+    figures["full_code_model_bypass_v"] = bypass_full
+    figures["full_code_level"] = modelled.levels[-1]
+
+    # records
+    figures["decap_pf"] = bank["c"] * 1e12
+    figures["decap_esr_ohm"] = bank["esr"]
+    figures["decap_esr_ac_ohm"] = bank["ac_esr"]
+    figures["decap_finger_ohm"] = bank["finger_ohm"]
+    figures["table_current_full_ma"] = table.current[-1] * 1e3
+    figures["table_current_zero_ma"] = table.current[0] * 1e3
+    figures["table_envelope_full_v"] = table.envelope[-1]
+    figures["trim_dref"] = registers.dref
+    figures["wall_s_table"] = table_seconds
+    figures["wall_s_decap"] = bank["seconds"]
+    figures["wall_s_trimmed"] = result["seconds"]
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    figures["cpu_s_total"] = used.ru_utime + used.ru_stime - started.ru_utime - started.ru_stime
+
+    (folder / "figures.json").write_text(json.dumps(figures, indent=2) + "\n")
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (BenchError, top.BenchError, model.ModelError, predistorter.RegisterFileError, ValueError) as error:
+        print(f"model bench failed: {error}", file=sys.stderr)
+        sys.exit(1)
