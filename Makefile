@@ -7,7 +7,7 @@ LIBERTY_SLOW := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd
 PACKAGES := numpy pytest
 JOBS ?= 4
 
-.PHONY: all packages test top lorx mismatch timing layout extract layout-png signoff lock clean
+.PHONY: all packages test top model model-records lorx mismatch timing layout extract layout-png signoff lock clean
 
 all: test timing
 
@@ -39,6 +39,16 @@ mismatch: packages extract
 	  status=$$?; cat build/mismatch.log; exit $$status
 	$(PYTHON) -m hulda.staircase --spread $(MISMATCH_LOGS) >> build/mismatch.log; \
 	  status=$$?; tail -n 3 build/mismatch.log; exit $$status
+
+# ENVELOPE MODEL
+model: packages extract
+	$(SIGNOFF) sim signoff/hulda.toml model --corner tt
+
+# The 64-code AM-AM and AM-PM, the AM spectrum over 64 AM periods and the
+# trim's spread over capture seeds 1 to 20, at typical. The files are left in
+# build/signoff/model_records.sim.model_records/spec/model_records/tt/.
+model-records: packages extract
+	$(SIGNOFF) sim tb/model_records.toml model_records --corner tt
 
 lorx: extract
 	$(SIGNOFF) sim signoff/hulda.toml lorx_startup lorx_loop --corner tt,slow,fast

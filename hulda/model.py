@@ -355,7 +355,7 @@ def sideband_dbc(envelope, periods=AM_PERIODS):
         raise ModelError(f"the AM record must be finite and longer than {4 * periods} samples")
     spectrum = np.fft.rfft(envelope)
     first, second = abs(spectrum[periods]), abs(spectrum[2 * periods])
-    if not first > 0:
+    if not first > 1e-9 * abs(spectrum[0]):
         raise ModelError("the AM record holds no first sideband")
     return 20 * math.log10(max(second, 1e-300) / first)
 

@@ -130,7 +130,7 @@ def phasors(t, v, starts, period, frequency):
     return np.array(values)
 
 
-def table_from_run(result, codes, settings):
+def table_from_run(result, codes, settings, table_codes):
     skip = top.TESTER_SKIP_CYCLES * top.LO_PERIOD
     amplitudes, starts, _ = top.envelopes(result, codes, settings["vccd"], top.TESTER_SKIP_CYCLES)
     read = slice(len(TABLE_LEAD), None)
@@ -138,7 +138,7 @@ def table_from_run(result, codes, settings):
     currents = [measure.window_mean(result["t"], result["current"], start + skip, start + top.CODE_PERIOD)
                 for start in starts[read]]
     angles = np.degrees(np.angle(phasors(result["t"], result["load"], starts[read] + skip, window, top.LO_HZ)))
-    return model.Table(TABLE_CODES, settings["vdd"], tuple(currents), tuple(amplitudes[read]),
+    return model.Table(tuple(table_codes), settings["vdd"], tuple(currents), tuple(amplitudes[read]),
                        tuple(np.unwrap(angles, period=360)))
 
 
@@ -146,16 +146,112 @@ def table_run(settings, codes=TABLE_CODES, name="table"):
     run_codes = TABLE_LEAD + list(codes)
     # The stiff-supply deck of the top bench is its reference run.
     result = top.simulate("reference", settings, run_codes, top.bypass_registers())
-    table = table_from_run(result, run_codes, settings)
+    table = table_from_run(result, run_codes, settings, codes)
     model.write_table(settings["folder"] / f"{name}.csv", table)
     return model.read_table(settings["folder"] / f"{name}.csv"), result["seconds"]
 
 
+# LONGER RECORDS
+RECORD_CODES = tuple(range(trim.FULL_CODE + 1))
+RECORD_AM_REPEATS = 8  # 64 AM periods
+RECORD_SEEDS = range(1, 21)
+STEP_WINDOW = 12
+
+
+def am_am_pm(table):
+    """INL against the endpoint line in LSB, and phase against full code in degrees, per code."""
+    envelope = np.asarray(table.envelope)
+    codes = np.asarray(table.codes)
+    lsb = (envelope[-1] - envelope[0]) / trim.FULL_CODE
+    inl = (envelope - envelope[0] - lsb * codes) / lsb
+    return inl, np.asarray(table.phase) - table.phase[-1]
+
+
+def sidebands_dbc(envelope, periods, orders=(2, 3, 4, 5)):
+    spectrum = np.abs(np.fft.rfft(np.asarray(envelope, dtype=float)))
+    return [20 * np.log10(spectrum[order * periods] / spectrum[periods]) for order in orders]
+
+
+def model_step_pct(envelope_model, registers):
+    """Largest error over twelve samples after a 16 to 63 step, against a stiff supply."""
+    codes = [0] * model.STARTUP_SAMPLES + [16] * trim.PLATEAU_SAMPLES + [trim.FULL_CODE] * STEP_WINDOW
+    whole = envelope_model.run(codes, registers).whole[-STEP_WINDOW:]
+    return 100 * float(np.max(np.abs(whole / measure.settled_level(whole) - 1)))
+
+
+def records(settings):
+    folder = settings["folder"]
+    with ThreadPoolExecutor(2) as pool:
+        table_future = pool.submit(table_run, settings, RECORD_CODES, "table_64")
+        bank = pool.submit(decap, settings).result()
+        table, seconds = table_future.result()
+    envelope_model = model.Model(table, model.bench_network(bank["c"], bank["esr"]))
+    figures = {"wall_s_table_64": seconds, "decap_pf": bank["c"] * 1e12, "decap_esr_ohm": bank["esr"]}
+
+    # AM-AM and AM-PM
+    inl, phase = am_am_pm(table)
+    lines = ["code,envelope_v,inl_lsb,phase_deg,current_ma"]
+    lines += [f"{code},{envelope:.6e},{error:.4f},{angle:.4f},{current * 1e3:.5f}"
+              for code, envelope, error, angle, current in zip(table.codes, table.envelope, inl, phase, table.current)]
+    (folder / "am_am_pm.csv").write_text("\n".join(lines) + "\n")
+    figures["inl_64_lsb"] = float(np.max(np.abs(inl)))
+    figures["dnl_64_lsb"] = float(np.max(np.abs(np.diff(inl))))
+    figures["am_pm_span_deg"] = float(np.ptp(phase))
+
+    # trim spread over capture seeds
+    spread = []
+    for seed in RECORD_SEEDS:
+        codes, capture = envelope_model.capture(seed)
+        registers = trim.trim(codes, capture).registers
+        spread.append((seed, model.sideband_dbc(envelope_model.am(registers)), model_step_pct(envelope_model, registers),
+                       registers.dref, envelope_model.run([trim.FULL_CODE] * 8, registers).levels[-1]))
+        if seed == trim.DEFAULT_SEED:
+            default = registers
+    lines = ["seed,am_h2_dbc,step_pct,dref,full_code_level"]
+    lines += [f"{seed},{h2:.3f},{step:.4f},{dref},{level:.0f}" for seed, h2, step, dref, level in spread]
+    (folder / "seed_spread.csv").write_text("\n".join(lines) + "\n")
+    for index, name in ((1, "am_h2_dbc"), (2, "step_pct")):
+        values = [row[index] for row in spread]
+        figures[f"seeds_{name}_least"], figures[f"seeds_{name}_greatest"] = min(values), max(values)
+        figures[f"seeds_{name}_mean"] = float(np.mean(values))
+    figures["model_step_pct_bypass"] = model_step_pct(envelope_model, model.bypass_registers())
+
+    # longer AM spectrum
+    codes = model.am_codes() * RECORD_AM_REPEATS
+    periods = model.AM_PERIODS * RECORD_AM_REPEATS
+    for run, registers in (("trimmed", default), ("bypass", model.bypass_registers())):
+        whole = envelope_model.run(model.am_codes() + codes, registers).whole[len(model.am_codes()):]
+        spectrum = np.abs(np.fft.rfft(whole))
+        lines = ["hz,dbc"] + [f"{index / (len(whole) * model.CODE_PERIOD):.1f},"
+                               f"{20 * np.log10(max(value, 1e-300) / spectrum[periods]):.2f}"
+                               for index, value in enumerate(spectrum[1:], start=1)]
+        (folder / f"am_spectrum_{run}.csv").write_text("\n".join(lines) + "\n")
+        for order, value in zip((2, 3, 4, 5), sidebands_dbc(whole, periods)):
+            figures[f"am_h{order}_dbc_long_{run}"] = value
+    return figures
+
+
 # MAIN
-def main():
+def main(argv=None):
+    arguments = sys.argv[1:] if argv is None else list(argv)
+    if arguments not in ([], ["--records"]):
+        raise BenchError(f"unknown arguments {arguments}; the only option is --records")
     settings = top.corner()
     folder = settings["folder"]
-    figures, started = {}, resource.getrusage(resource.RUSAGE_CHILDREN)
+    started = resource.getrusage(resource.RUSAGE_CHILDREN)
+    figures = records(settings) if arguments == ["--records"] else bench(settings)
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    figures["cpu_s_total"] = used.ru_utime + used.ru_stime - started.ru_utime - started.ru_stime
+
+    (folder / "figures.json").write_text(json.dumps(figures, indent=2) + "\n")
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+def bench(settings):
+    folder = settings["folder"]
+    figures = {}
 
     # block runs side by side
     with ThreadPoolExecutor(2) as pool:
@@ -205,13 +301,7 @@ def main():
     figures["wall_s_table"] = table_seconds
     figures["wall_s_decap"] = bank["seconds"]
     figures["wall_s_trimmed"] = result["seconds"]
-    used = resource.getrusage(resource.RUSAGE_CHILDREN)
-    figures["cpu_s_total"] = used.ru_utime + used.ru_stime - started.ru_utime - started.ru_stime
-
-    (folder / "figures.json").write_text(json.dumps(figures, indent=2) + "\n")
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return figures
 
 
 if __name__ == "__main__":
