@@ -88,5 +88,21 @@ they are fixed in the top bench's deck.
 
 `make model-records` runs tb/model_records.toml at tt: a 64-code block
 run, the AM spectrum over 64 AM periods and the trim over capture seeds 1
-to 20, each on the model. It has not finished a run yet, so there are no
-records.
+to 20, each on the model. The run of commit cf14458 (2 to 5 other ngspice
+runs on the machine) took 1447 CPU seconds, almost all in the 64-code run.
+It leaves am_am_pm.csv, seed_spread.csv and the two spectra.
+
+| Record | Trimmed | Bypass |
+|---|---|---|
+| INL over 64 codes, endpoint line | | 0.122 LSB (code 1) |
+| DNL over 64 codes | | 0.122 LSB (code 0 to 1) |
+| AM-PM, codes 1 to 63 | | 7.8 deg (code 8 against 63) |
+| AM sidebands over 64 AM periods, 2nd, 3rd, 4th, 5th | -51.4, -74.5, -59.5, -69.2 dBc | -50.2, -61.8, -79.7, -69.4 dBc |
+| am_h2_dbc over capture seeds 1 to 20 | -51.9 to -49.3 dBc (mean -51.1) | |
+| Model step error, 16 to 63, over seeds 1 to 20 | 0.203 to 0.207% (mean 0.207%) | 0.78% |
+| d_ref pin over seeds 1 to 20 | 43 to 58 | |
+
+The code-0 phase is that of the leakage alone and is left out of the AM-PM.
+With the 64-code table the trim of seed 1 sets d_ref to 49 steps, against
+79 with the bench's ten-code table at tt, while the full-code level stays
+at 249.
