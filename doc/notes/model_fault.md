@@ -37,7 +37,12 @@ taken out, as if its driver were stuck) gave -32.7 dBc in bypass, but the
 trim again refused it (h0 pin value 3811). A static bow large enough to
 lift the trimmed sideband above -36 dBc overflows the current tap first.
 
-## Open
+## The planted fault
 
-No planted circuit fault moves a model row yet. The leaf15 patch makes the
-model bench fail, but by a refused trim rather than by a figure.
+The decap swap is the planted circuit fault. It moves the model's own
+network, from a 300.0 pF to a 15.3 pF bank at tt, and a row of the
+project's own (decap_model, at least 270 pF at tt on the model bench's
+decap_pf) holds the bank that the network model and the step budget plan.
+The locked model rows do not move, for the reason above. The leaf15 patch
+is not planted, because it makes the model bench fail by a refused trim
+rather than by a figure.
