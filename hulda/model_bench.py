@@ -15,10 +15,12 @@ from hulda import measure, model, predistorter, top, trim
 # read over the last seven LO cycles. The first sample is a second code 0, so
 # that the table's code 0 follows a code 0.
 TABLE_CODES = (0, 8, 16, 24, 32, 40, 48, 56, 62, 63)
+# Bypass plays 4 code from the first edge, whatever the pin products hold,
+# so the table run needs no warm-up.
 TABLE_LEAD = [0]
 
 # FULL-CODE TRANSISTOR RUN
-AGREEMENT_CODES = [0] + [trim.FULL_CODE] * 6
+AGREEMENT_CODES = [0] * top.STARTUP_SAMPLES + [trim.FULL_CODE] * 6
 
 # DECAP RUNS
 DECAP_AC_DECK = top.ROOT / "tb" / "decap_ac.sp"

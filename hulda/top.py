@@ -11,7 +11,7 @@ from pathlib import Path
 
 import numpy as np
 
-from hulda import measure, predistorter, trim
+from hulda import logic, measure, predistorter, trim
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -30,11 +30,11 @@ TESTER_SKIP_CYCLES = 1
 # the enables change in the middle of the LO-low half there. Other corners
 # keep it, and the bench prints the phase that results.
 CLOCK_PHASE = 0.504e-9
-FIRST_EDGE = 4 * CODE_PERIOD + CLOCK_PHASE  # edge that samples codes[0]
+FIRST_EDGE = CODE_PERIOD + CLOCK_PHASE  # edge that samples codes[0]
 CLOCK_EDGE = 100e-12
 
 # SEQUENCES
-STARTUP_SAMPLES = 4  # code 0 while the receiver settles
+STARTUP_SAMPLES = logic.SETTLE_EDGES  # code 0 while the logic forms its pin products
 REFERENCE_LEAD = 8
 STEP_WINDOW = 12
 STEP_LOW, STEP_HIGH = 16, trim.FULL_CODE
