@@ -4,10 +4,10 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 LIBERTY_SLOW := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__ss_100C_1v60.lib
 
-PACKAGES := numpy pytest
+PACKAGES := numpy pytest matplotlib
 JOBS ?= 4
 
-.PHONY: all packages test top model model-records lorx mismatch timing layout extract layout-png signoff lock clean
+.PHONY: all packages test top model model-records plots lorx mismatch timing layout extract layout-png signoff lock clean
 
 all: test timing
 
@@ -75,7 +75,15 @@ extract: layout
 	$(PYTHON) layout/lump_extraction.py build/extracted/dac_array.spice build/extracted/dac_array_lumped.spice
 
 layout-png: layout
-	$(PYTHON_EXE) layout/plot_layout.py build/layout/dac_array.gds doc/dac_array_layout.png
+	$(PYTHON_EXE) layout/plot_layout.py build/layout/dac_array.gds doc/plots/dac_array_layout.png
+
+# DATASHEET PLOTS
+# Drawn from the tt runs of the model and top benches that `signoff run`
+# leaves (CI's runs); set MODEL_RUN and TOP_RUN to use other run folders.
+MODEL_RUN ?= build/signoff/hulda/spec/model/tt
+TOP_RUN ?= build/signoff/hulda/spec/top/tt
+plots: packages layout-png
+	$(PYTHON) -m hulda.plots --model $(MODEL_RUN) --top $(TOP_RUN) --out doc/plots
 
 # SIGN-OFF
 signoff:

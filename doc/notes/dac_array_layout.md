@@ -2,9 +2,9 @@
 
 The array is drawn by `layout/dac_array.py` with klayout.db on the sky130 GDS
 layers (`make layout` writes `build/layout/dac_array.gds`, and
-`make layout-png` redraws the plot `doc/dac_array_layout.png`).
+`make layout-png` redraws the plot `doc/plots/dac_array_layout.png`).
 
-![dac_array layout](../dac_array_layout.png)
+![dac_array layout](../plots/dac_array_layout.png)
 
 ## Cells
 
