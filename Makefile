@@ -50,7 +50,7 @@ timing:
 	ln -sfn $(LIBERTY_SLOW) build/timing/corner.lib
 	TMPDIR=/tmp yosys -q -l build/timing/yosys.log flow/timing.ys
 	openroad -exit -no_init flow/timing.tcl > build/timing/timing.log 2>&1
-	grep -E '^(stage|past|code|worst)' build/timing/timing.log
+	grep -E '^(stage|past|code|products|coefficients|tables|worst)' build/timing/timing.log
 
 # LAYOUT
 # The array's GDS, drawn with the klayout module of $(PYTHON_EXE).

@@ -13,21 +13,15 @@ set_timing_derate -early 0.95
 set_timing_derate -late 1.05
 
 # INPUTS
-# code and rst_n come from flip-flops on clk_code outside the block. The
-# maximum leaves a quarter period for their clock-to-output delay and route,
+# Every input comes from a flip-flop on clk_code outside the block. The
+# maximum leaves a quarter period for its clock-to-output delay and route,
 # and the minimum is below the clock-to-output delay of any sky130_fd_sc_hd
-# flip-flop, so hold is checked with margin.
-set data_inputs [get_ports {code[*] rst_n}]
+# flip-flop, so hold is checked with margin. The trim pins are timed too,
+# because their products are multiplied into registers after reset release.
+set data_inputs [all_inputs -no_clocks]
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X $data_inputs
 set_input_delay -clock clk_code -max 2.2 $data_inputs
 set_input_delay -clock clk_code -min 0.2 $data_inputs
-
-# The trim pins are written while rst_n is asserted and are static after
-# that, so no path from them is timed. The products and tables they feed
-# must settle before rst_n is released.
-set trim_inputs [get_ports {pd_bypass pd_g1[*] pd_g2[*] pd_h0[*] pd_h1[*] pd_h2[*] pd_h3[*] pd_dref[*]}]
-set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X $trim_inputs
-set_false_path -from $trim_inputs
 
 # OUTPUTS
 # The enables drive a buffer at the array, about 10 fF with the route. The
@@ -64,6 +58,9 @@ proc register_stage {net} {
     if {[regexp {^(cell_en|half_en|quarter_en)} $net]} { return "stage 2 (enables)" }
     if {[regexp {^(scale|code_scale|digit_)} $net]} { return "stage 1 (scale)" }
     if {[regexp {^(code_now|high_select|low_select)} $net]} { return "code register" }
+    if {[regexp {^(load_|linear_adder|square_adder)} $net]} { return "products" }
+    if {[regexp {(multiple|power)\.} $net]} { return "coefficients" }
+    if {[regexp {table} $net]} { return "tables" }
     return "past taps"
 }
 

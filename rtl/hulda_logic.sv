@@ -24,51 +24,148 @@ module hulda_logic (
     localparam int TAP_ROWS = 7;
 
     // STATIC TAP PRODUCTS AND TABLES
-    // The pins are static, so the products and tables settle after a pin
-    // write and are excluded from timing. With n = 8a + b each tap is
+    // After reset release one tap's Ac = h g1 and Bc = h g2 are multiplied
+    // each cycle. The carry-save product, the coefficient and the tables
+    // each take one register, so every table holds its final value from the
+    // sixth edge on and the code must stay 0 until then. Code 0 selects only
+    // the zero entries and the reference, and no output depends on the scale
+    // at n = 0. With n = 8a + b each tap is
     // T(n) = 512 Ac a + 64 Bc a^2 + 64 Ac b + Bc b^2 + 16 b Bc a, which
     // takes seven rows from eight-entry tables of Ac k, Bc k and Bc k^2.
     // The Bc b^2 entries of tap 0 also carry the reference 1 - dref, so
     // that the stage 1 sum is the scale 1 - dref + d before its floor.
     logic [47:0]                tap_pins;
     logic signed [SUM_BITS-1:0] reference_row;
+    logic [2:0]                 load_step;     // tap being multiplied, 6 when done
+    logic [11:0]                step_pins;
+    logic [23:0]                linear_sum_next;
+    logic [23:0]                linear_carry_next;
+    logic [23:0]                square_sum_next;
+    logic [23:0]                square_carry_next;
 
     assign tap_pins      = {pd_h3, pd_h2, pd_h1, pd_h0};
     assign reference_row = $signed(30'sd1 <<< 28) - $signed({4'b0000, pd_dref, 16'd0});
+    assign step_pins     = tap_pins[12*load_step[1:0] +: 12];
+
+    always_ff @(posedge clk_code or negedge rst_n) begin
+        if (!rst_n)
+            load_step <= '0;
+        else if (load_step != 3'd6)
+            load_step <= load_step + 3'd1;
+    end
+
+    hulda_multiplier #(.WIDTH(12)) linear_multiplier (
+        .multiplicand (pd_g1),
+        .multiplier   (step_pins),
+        .sum          (linear_sum_next),
+        .carry        (linear_carry_next)
+    );
+
+    hulda_multiplier #(.WIDTH(12)) square_multiplier (
+        .multiplicand (pd_g2),
+        .multiplier   (step_pins),
+        .sum          (square_sum_next),
+        .carry        (square_carry_next)
+    );
+
+    // The product and coefficient registers need no reset, because no table
+    // loads from them before the third edge after release.
+    logic [23:0]        linear_sum;
+    logic [23:0]        linear_carry;
+    logic [23:0]        square_sum;
+    logic [23:0]        square_carry;
+    logic [23:0]        linear_product;
+    logic [23:0]        square_product;
+    logic signed [14:0] linear;                // Ac, units of 2^-16
+    logic signed [14:0] square;                // Bc, units of 2^-16
+
+    hulda_adder #(.WIDTH(24)) linear_adder (
+        .a     (linear_sum),
+        .b     (linear_carry),
+        .total (linear_product)
+    );
+
+    hulda_adder #(.WIDTH(24)) square_adder (
+        .a     (square_sum),
+        .b     (square_carry),
+        .total (square_product)
+    );
+
+    always_ff @(posedge clk_code) begin
+        linear_sum   <= linear_sum_next;
+        linear_carry <= linear_carry_next;
+        square_sum   <= square_sum_next;
+        square_carry <= square_carry_next;
+        linear       <= linear_product[23:9];
+        square       <= square_product[23:9];
+    end
+
+    // TABLE ENTRIES
+    // Only the odd multiples and the squares 9, 25 and 49 need adders. The
+    // other entries are shifts of those.
+    logic [7:0][17:0]         linear_entries;    // Ac k
+    logic [7:0][17:0]         square_entries;    // Bc k
+    logic [7:0][SUM_BITS-1:0] power_entries;     // Bc k^2
+    logic [7:0][SUM_BITS-1:0] reference_entries; // Bc k^2 + 1 - dref
 
     genvar m;
     generate
+        for (genvar k = 1; k < 8; k += 2) begin : odd
+            hulda_multiple #(.VALUE_BITS(15), .WIDTH(18), .FACTOR(k)) linear_multiple (
+                .value  (linear),
+                .addend ('0),
+                .total  (linear_entries[k])
+            );
+
+            hulda_multiple #(.VALUE_BITS(15), .WIDTH(18), .FACTOR(k)) square_multiple (
+                .value  (square),
+                .addend ('0),
+                .total  (square_entries[k])
+            );
+
+            hulda_multiple #(.VALUE_BITS(15), .WIDTH(SUM_BITS), .FACTOR(k * k)) square_power (
+                .value  (square),
+                .addend ('0),
+                .total  (power_entries[k])
+            );
+        end
+
+        for (genvar k = 0; k < 8; k++) begin : entry
+            if (k == 0) begin : zero
+                assign linear_entries[k] = '0;
+                assign square_entries[k] = '0;
+                assign power_entries[k]  = '0;
+            end else if (k % 2 == 0) begin : even
+                assign linear_entries[k] = linear_entries[k/2] << 1;
+                assign square_entries[k] = square_entries[k/2] << 1;
+                assign power_entries[k]  = power_entries[k/2] << 2;
+            end
+
+            hulda_multiple #(.VALUE_BITS(15), .WIDTH(SUM_BITS), .FACTOR(k * k)) reference_power (
+                .value  (square),
+                .addend (reference_row),
+                .total  (reference_entries[k])
+            );
+        end
+
+        // TABLES
         for (m = 0; m < 4; m++) begin : tap
-            logic signed [23:0]       linear_product;
-            logic signed [23:0]       square_product;
-            logic signed [14:0]       linear;          // Ac, units of 2^-16
-            logic signed [14:0]       square;          // Bc, units of 2^-16
             logic [7:0][17:0]         linear_table;    // Ac k
             logic [7:0][17:0]         square_table;    // Bc k
             logic [7:0][SUM_BITS-1:0] power_table;     // Bc k^2
             logic [7:0][SUM_BITS-1:0] low_power_table; // Bc k^2, with the reference in tap 0
 
-            assign linear_product = $signed(tap_pins[12*m +: 12]) * $signed(pd_g1);
-            assign square_product = $signed(tap_pins[12*m +: 12]) * $signed(pd_g2);
-            assign linear         = linear_product[23:9];
-            assign square         = square_product[23:9];
-
-            for (genvar k = 0; k < 8; k++) begin : entry
-                logic signed [17:0]         linear_multiple;
-                logic signed [17:0]         square_multiple;
-                logic signed [SUM_BITS-1:0] square_power;
-
-                assign linear_multiple = linear * k;
-                assign square_multiple = square * k;
-                assign square_power    = square * (k * k);
-
-                assign linear_table[k] = linear_multiple;
-                assign square_table[k] = square_multiple;
-                assign power_table[k]  = square_power;
-                if (m == 0) begin : with_reference
-                    assign low_power_table[k] = square_power + reference_row;
-                end else begin : plain
-                    assign low_power_table[k] = square_power;
+            always_ff @(posedge clk_code or negedge rst_n) begin
+                if (!rst_n) begin
+                    linear_table    <= '0;
+                    square_table    <= '0;
+                    power_table     <= '0;
+                    low_power_table <= '0;
+                end else if (load_step == 3'(m + 2)) begin
+                    linear_table    <= linear_entries;
+                    square_table    <= square_entries;
+                    power_table     <= power_entries;
+                    low_power_table <= m == 0 ? reference_entries : power_entries;
                 end
             end
         end
@@ -379,6 +476,103 @@ module hulda_compressor #(
             );
         end
     endgenerate
+
+endmodule
+
+// Radix-4 Booth product of two signed operands in carry-save form.
+module hulda_multiplier #(
+    parameter int WIDTH = 12
+) (
+    input  logic [WIDTH-1:0]   multiplicand,
+    input  logic [WIDTH-1:0]   multiplier,
+    output logic [2*WIDTH-1:0] sum,
+    output logic [2*WIDTH-1:0] carry
+);
+
+    localparam int DIGITS = WIDTH / 2;
+    localparam int PRODUCT_BITS = 2 * WIDTH;
+
+    logic [DIGITS:0][PRODUCT_BITS-1:0] rows;
+    logic [WIDTH:0]                    multiplier_extended;  // {multiplier, 0}
+
+    assign multiplier_extended = {multiplier, 1'b0};
+
+    // A negative digit row is the inverted multiple, and its +1 goes into
+    // the last row.
+    always_comb begin
+        logic [PRODUCT_BITS-1:0] single;
+        logic [PRODUCT_BITS-1:0] multiple;
+        logic [PRODUCT_BITS-1:0] correction;
+        logic                    one;
+        logic                    two;
+
+        single     = PRODUCT_BITS'($signed(multiplicand));
+        correction = '0;
+        for (int i = 0; i < DIGITS; i++) begin
+            one      = multiplier_extended[2*i+1] ^ multiplier_extended[2*i];
+            two      = multiplier_extended[2*i+2] ? !multiplier_extended[2*i+1] && !multiplier_extended[2*i]
+                                                  : multiplier_extended[2*i+1] && multiplier_extended[2*i];
+            multiple = one ? single : two ? single << 1 : '0;
+            if (multiplier_extended[2*i+2]) begin
+                multiple   = ~multiple;
+                correction = correction | PRODUCT_BITS'(1) << (2 * i);
+            end
+            rows[i] = multiple << (2 * i);
+        end
+        rows[DIGITS] = correction;
+    end
+
+    hulda_compressor #(.ROWS(DIGITS + 1), .WIDTH(PRODUCT_BITS)) tree (
+        .rows  (rows),
+        .sum   (sum),
+        .carry (carry)
+    );
+
+endmodule
+
+// Constant multiple of a signed value plus an addend, from shifted rows.
+module hulda_multiple #(
+    parameter int VALUE_BITS = 15,
+    parameter int WIDTH = 30,
+    parameter int FACTOR = 1
+) (
+    input  logic [VALUE_BITS-1:0] value,
+    input  logic [WIDTH-1:0]      addend,
+    output logic [WIDTH-1:0]      total
+);
+
+    localparam int TERMS = $countones(FACTOR);
+
+    logic [TERMS:0][WIDTH-1:0] rows;
+    logic [WIDTH-1:0]          value_wide;
+    logic [WIDTH-1:0]          sum;
+    logic [WIDTH-1:0]          carry;
+
+    assign value_wide = WIDTH'($signed(value));
+
+    always_comb begin
+        int row;
+
+        row = 0;
+        for (int j = 0; j < 32; j++)
+            if (FACTOR[j]) begin
+                rows[row] = value_wide << j;
+                row++;
+            end
+        rows[TERMS] = addend;
+    end
+
+    hulda_compressor #(.ROWS(TERMS + 1), .WIDTH(WIDTH)) tree (
+        .rows  (rows),
+        .sum   (sum),
+        .carry (carry)
+    );
+
+    hulda_adder #(.WIDTH(WIDTH)) adder (
+        .a     (sum),
+        .b     (carry),
+        .total (total)
+    );
 
 endmodule
 

@@ -274,13 +274,27 @@ def _vector_lines(regs, codes, resets):
     return lines
 
 
+# The pins change only while rst_n is asserted, rst_n is held low for at
+# least 16 edges, and the code stays 0 for the first 8 edges after release.
+RESET_EDGES = 16
+ZERO_EDGES = 8
+
+
+def _reset_cycles(codes, resets, start, length):
+    for index in range(start, start + length):
+        resets[index] = True
+        codes[index] = 0
+    for index in range(start + length, min(start + length + ZERO_EDGES, len(codes))):
+        codes[index] = 0
+
+
 def _segment(rng, regs, length):
     """Cycles of one register set: reset first, then a reset in the middle."""
     codes = _code_sequence(rng, length)
-    resets = [index < 2 for index in range(length)]
+    resets = [False] * length
+    _reset_cycles(codes, resets, 0, RESET_EDGES)
     start = rng.randrange(length // 3, 2 * length // 3)
-    for index in range(start, start + rng.randint(1, 3)):
-        resets[index] = True
+    _reset_cycles(codes, resets, start, RESET_EDGES + rng.randint(0, 2))
     return _vector_lines(regs, codes, resets)
 
 
@@ -288,7 +302,7 @@ def _segment(rng, regs, length):
 # The scale 1 - dref + d is placed on both sides of the scale at which y
 # first exceeds 4n and of the scale at which y first turns negative, for
 # every code that some register set can reach there. The history before
-# the code is 63, 63, 63 after a reset cycle.
+# the code is 63, 63, 63 after a reset and eight zero codes.
 
 def _unclamped_level(code, excess):
     return (4 * code * (predistorter.UNITY + excess) + 32768) >> 16
@@ -396,8 +410,8 @@ def vector_lines(clamp_cases):
     for regs in _register_sets():
         lines += _segment(rng, regs, 560)
     for regs, code, _ in clamp_cases:
-        codes = [0, 63, 63, 63, code, 0, 0]
-        lines += _vector_lines(regs, codes, [index == 0 for index in range(len(codes))])
+        codes = [0] * (RESET_EDGES + ZERO_EDGES) + [63, 63, 63, code, 0, 0]
+        lines += _vector_lines(regs, codes, [index < RESET_EDGES for index in range(len(codes))])
     return lines
 
 
@@ -409,6 +423,21 @@ def test_rtl_matches_model(tmp_path, vector_lines):
     assert _figure(output, "cycles") == len(vector_lines)
     assert _figure(output, "mismatches") == 0, output
     assert _figure(output, "unknown_outputs") == 0, output
+
+
+# The tables are loaded over the first six edges after release, so five
+# zero codes are enough and four are not.
+@pytest.mark.parametrize("zeros, clean", [(5, True), (4, False)])
+def test_tables_ready_from_the_sixth_edge(tmp_path, zeros, clean):
+    rng = random.Random(13)
+    lines = []
+    for regs in _register_sets()[:6]:
+        codes = [0] * (RESET_EDGES + zeros) + [63, 40] + [rng.randrange(64) for _ in range(10)]
+        lines += _vector_lines(regs, codes, [index < RESET_EDGES for index in range(len(codes))])
+    result = _run_check(tmp_path, lines)
+    output = result.stdout + result.stderr
+    assert _figure(output, "unknown_outputs") == 0, output
+    assert (_figure(output, "mismatches") == 0) == clean, output
 
 
 def test_check_bench_reports_a_wrong_expectation(tmp_path, vector_lines):
@@ -443,7 +472,7 @@ def test_check_bench_rejects_a_missing_file(tmp_path):
 
 # CO-SIMULATION WRAPPER
 # A small driver stands in for ngspice: it clocks the wrapper, releases the
-# reset after two edges and prints the output vector after every edge.
+# reset after 16 edges and prints the output vector after every edge.
 
 COSIM_DRIVER = """
 `timescale 1ns/1ps
@@ -462,7 +491,7 @@ module cosim_driver;
             #4 inputs[1] = 1'b1;
             #1 $display("edge %0d %h", edge_index, {cells_upper, cells_lower, fraction});
             #3 inputs[1] = 1'b0;
-            if (edge_index == 1)
+            if (edge_index == RESET_LAST)
                 inputs[0] = 1'b1;
         end
         $finish;
@@ -473,7 +502,7 @@ endmodule
 
 def _run_wrapper(tmp_path, edges=0):
     driver = tmp_path / "cosim_driver.sv"
-    driver.write_text(COSIM_DRIVER.replace("EDGES", str(edges)))
+    driver.write_text(COSIM_DRIVER.replace("RESET_LAST", str(RESET_EDGES - 1)).replace("EDGES", str(edges)))
     image = _compile(tmp_path, "hulda_cosim", [RTL, COSIM_WRAPPER, driver])
     return subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True, timeout=120, cwd=tmp_path)
 
@@ -484,16 +513,16 @@ def _write_codes(tmp_path, codes):
 
 def test_wrapper_plays_codes(tmp_path):
     regs = _trimmed_registers(920, -260, (640, 470, 310, 160))
-    codes = [16] * 6 + [63] * 6 + [0, 1, 33, 62, 5]
+    codes = [0] * ZERO_EDGES + [16] * 6 + [63] * 6 + [0, 1, 33, 62, 5]
     predistorter.write_register_file(tmp_path / "trim.hex", regs)
     _write_codes(tmp_path, codes)
-    edges = 2 + len(codes) + 6
+    edges = RESET_EDGES + len(codes) + 6
     result = _run_wrapper(tmp_path, edges)
     assert result.returncode == 0, result.stdout + result.stderr
     assert f"hulda_cosim: {len(codes)} codes" in result.stdout
 
-    played = codes + [codes[-1]] * (edges - 2 - len(codes))
-    levels = [0, 0] + predistorter.run(played, regs)
+    played = codes + [codes[-1]] * (edges - RESET_EDGES - len(codes))
+    levels = [0] * RESET_EDGES + predistorter.run(played, regs)
     seen = re.findall(r"^edge (\d+) ([0-9a-f]+)$", result.stdout, re.MULTILINE)
     assert len(seen) == edges
     for (index, value), level in zip(seen, levels):

@@ -1,0 +1,33 @@
+export DESIGN_NAME = hulda_logic
+export PLATFORM    = sky130hd
+
+FLOW_DIR := $(dir $(abspath $(lastword $(MAKEFILE_LIST))))
+LIBERTY_DIR := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
+
+export VERILOG_FILES = $(abspath $(FLOW_DIR)/../rtl/hulda_logic.sv)
+export SDC_FILE      = $(FLOW_DIR)hulda_logic.sdc
+export SYNTH_HDL_FRONTEND = slang
+
+# Yosys's own abc pass rebuilds the prefix adders as ripple chains on
+# sky130hd, so only the flow's later abc pass maps the logic.
+export SYNTH_ARGS = -noabc
+
+# CORNERS
+# Timing repair and reports run at both corners. Synthesis keeps the
+# platform's typical library.
+export CORNERS        = slow fast
+export SLOW_LIB_FILES = $(LIBERTY_DIR)/sky130_fd_sc_hd__ss_100C_1v60.lib
+export FAST_LIB_FILES = $(LIBERTY_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
+
+# FLOORPLAN AND PLACEMENT
+export CORE_UTILIZATION = 45
+export PLACE_DENSITY    = 0.60
+
+# TIMING REPAIR
+# The hold margin covers the difference between the flow's parasitic
+# estimates and the extraction of the routed layout.
+export HOLD_SLACK_MARGIN  = 0.15
+export SETUP_SLACK_MARGIN = 0.05
+export TNS_END_PERCENT    = 100
+
+export OR_SEED = 1

@@ -1,0 +1,21 @@
+# CLOCK
+create_clock -name clk_code -period 8.743 [get_ports clk_code]
+set_timing_derate -early 0.95
+set_timing_derate -late 1.05
+
+# INPUTS
+# Every input comes from a flip-flop on clk_code outside the block, with a
+# quarter period for its clock-to-output delay and route. The trim pins
+# keep these timed paths and no false path, because their products are
+# multiplied into registers on the first edges after reset release.
+set inputs [all_inputs -no_clocks]
+set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X $inputs
+set_input_delay -clock clk_code -max 2.2 $inputs
+set_input_delay -clock clk_code -min 0.2 $inputs
+
+# OUTPUTS
+# The enables drive a buffer at the array, about 10 fF with the route, and
+# settle half a period after the edge.
+set_load 0.010 [all_outputs]
+set_output_delay -clock clk_code -max 4.37 [all_outputs]
+set_output_delay -clock clk_code -min 0.0 [all_outputs]
