@@ -9,8 +9,11 @@ export SDC_FILE      = $(FLOW_DIR)hulda_logic.sdc
 export SYNTH_HDL_FRONTEND = slang
 
 # Yosys's own abc pass rebuilds the prefix adders as ripple chains on
-# sky130hd, so only the flow's later abc pass maps the logic.
+# sky130hd, so only the flow's later abc pass maps the logic. The adder map
+# is left out, because the full-adder cell takes 1.0 to 1.3 ns at the slow
+# corner and the carry-save trees would pass through four of them.
 export SYNTH_ARGS = -noabc
+export ADDER_MAP_FILE :=
 
 # CORNERS
 # Timing repair and reports run at both corners. Synthesis keeps the

@@ -25,19 +25,23 @@ module hulda_logic (
 
     // STATIC TAP PRODUCTS AND TABLES
     // After reset release one tap's Ac = h g1 and Bc = h g2 are multiplied
-    // each cycle. The carry-save product, the coefficient and the tables
-    // each take one register, so every table holds its final value from the
-    // sixth edge on and the code must stay 0 until then. Code 0 selects only
-    // the zero entries and the reference, and no output depends on the scale
-    // at n = 0. With n = 8a + b each tap is
+    // each cycle. The operands, the carry-save product, the coefficient and
+    // the tables each take one register, so every table holds its final
+    // value from the seventh edge on and the code must stay 0 until then.
+    // Code 0 selects only the zero entries and the reference, and no output
+    // depends on the scale at n = 0. With n = 8a + b each tap is
     // T(n) = 512 Ac a + 64 Bc a^2 + 64 Ac b + Bc b^2 + 16 b Bc a, which
     // takes seven rows from eight-entry tables of Ac k, Bc k and Bc k^2.
     // The Bc b^2 entries of tap 0 also carry the reference 1 - dref, so
     // that the stage 1 sum is the scale 1 - dref + d before its floor.
     logic [47:0]                tap_pins;
     logic signed [SUM_BITS-1:0] reference_row;
-    logic [2:0]                 load_step;     // tap being multiplied, 6 when done
+    logic [2:0]                 load_step;     // tap being selected, 7 when done
     logic [11:0]                step_pins;
+    logic [11:0]                step_tap;      // h of the tap being multiplied
+    logic [11:0]                linear_gain;   // g1
+    logic [11:0]                square_gain;   // g2
+    logic [SUM_BITS-1:0]        reference;     // 1 - dref, units of 2^-28
     logic [23:0]                linear_sum_next;
     logic [23:0]                linear_carry_next;
     logic [23:0]                square_sum_next;
@@ -50,26 +54,33 @@ module hulda_logic (
     always_ff @(posedge clk_code or negedge rst_n) begin
         if (!rst_n)
             load_step <= '0;
-        else if (load_step != 3'd6)
+        else if (load_step != 3'd7)
             load_step <= load_step + 3'd1;
     end
 
+    // The operand and product registers need no reset, because no table
+    // loads from them before the fourth edge after release.
+    always_ff @(posedge clk_code) begin
+        step_tap    <= step_pins;
+        linear_gain <= pd_g1;
+        square_gain <= pd_g2;
+        reference   <= reference_row;
+    end
+
     hulda_multiplier #(.WIDTH(12)) linear_multiplier (
-        .multiplicand (pd_g1),
-        .multiplier   (step_pins),
+        .multiplicand (linear_gain),
+        .multiplier   (step_tap),
         .sum          (linear_sum_next),
         .carry        (linear_carry_next)
     );
 
     hulda_multiplier #(.WIDTH(12)) square_multiplier (
-        .multiplicand (pd_g2),
-        .multiplier   (step_pins),
+        .multiplicand (square_gain),
+        .multiplier   (step_tap),
         .sum          (square_sum_next),
         .carry        (square_carry_next)
     );
 
-    // The product and coefficient registers need no reset, because no table
-    // loads from them before the third edge after release.
     logic [23:0]        linear_sum;
     logic [23:0]        linear_carry;
     logic [23:0]        square_sum;
@@ -143,7 +154,7 @@ module hulda_logic (
 
             hulda_multiple #(.VALUE_BITS(15), .WIDTH(SUM_BITS), .FACTOR(k * k)) reference_power (
                 .value  (square),
-                .addend (reference_row),
+                .addend (reference),
                 .total  (reference_entries[k])
             );
         end
@@ -161,7 +172,7 @@ module hulda_logic (
                     square_table    <= '0;
                     power_table     <= '0;
                     low_power_table <= '0;
-                end else if (load_step == 3'(m + 2)) begin
+                end else if (load_step == 3'(m + 3)) begin
                     linear_table    <= linear_entries;
                     square_table    <= square_entries;
                     power_table     <= power_entries;
@@ -183,6 +194,41 @@ module hulda_logic (
             pick = pick | table_entries[k] & {SUM_BITS{select[k]}};
     endfunction
 
+    // Picks of one tap: Bc a, Ac a, Bc a^2, Ac b and Bc b^2.
+    function automatic logic [4:0][SUM_BITS-1:0] tap_picks(
+        input logic [7:0][17:0]         linear_table,
+        input logic [7:0][17:0]         square_table,
+        input logic [7:0][SUM_BITS-1:0] power_table,
+        input logic [7:0][SUM_BITS-1:0] low_power_table,
+        input logic [7:0]               high_select,
+        input logic [7:0]               low_select
+    );
+        logic [7:0][SUM_BITS-1:0] linear_wide;
+        logic [7:0][SUM_BITS-1:0] square_wide;
+
+        for (int k = 0; k < 8; k++) begin
+            linear_wide[k] = SUM_BITS'($signed(linear_table[k]));
+            square_wide[k] = SUM_BITS'($signed(square_table[k]));
+        end
+        tap_picks[0] = pick(square_wide, high_select);
+        tap_picks[1] = pick(linear_wide, high_select);
+        tap_picks[2] = pick(power_table, high_select);
+        tap_picks[3] = pick(linear_wide, low_select);
+        tap_picks[4] = pick(low_power_table, low_select);
+    endfunction
+
+    function automatic logic [TAP_ROWS-1:0][SUM_BITS-1:0] pick_rows(
+        input logic [4:0][SUM_BITS-1:0] picks,
+        input logic [2:0]               low
+    );
+        pick_rows[0] = picks[1] << 9;
+        pick_rows[1] = picks[2] << 6;
+        pick_rows[2] = picks[3] << 6;
+        pick_rows[3] = picks[4];
+        for (int j = 0; j < 3; j++)
+            pick_rows[4+j] = low[j] ? picks[0] << (4 + j) : '0;
+    endfunction
+
     function automatic logic [TAP_ROWS-1:0][SUM_BITS-1:0] tap_rows(
         input logic [7:0][17:0]         linear_table,
         input logic [7:0][17:0]         square_table,
@@ -192,21 +238,8 @@ module hulda_logic (
         input logic [7:0]               low_select,
         input logic [2:0]               low
     );
-        logic [7:0][SUM_BITS-1:0] linear_wide;
-        logic [7:0][SUM_BITS-1:0] square_wide;
-        logic [SUM_BITS-1:0]      mixed;
-
-        for (int k = 0; k < 8; k++) begin
-            linear_wide[k] = SUM_BITS'($signed(linear_table[k]));
-            square_wide[k] = SUM_BITS'($signed(square_table[k]));
-        end
-        mixed       = pick(square_wide, high_select);
-        tap_rows[0] = pick(linear_wide, high_select) << 9;
-        tap_rows[1] = pick(power_table, high_select) << 6;
-        tap_rows[2] = pick(linear_wide, low_select) << 6;
-        tap_rows[3] = pick(low_power_table, low_select);
-        for (int j = 0; j < 3; j++)
-            tap_rows[4+j] = low[j] ? mixed << (4 + j) : '0;
+        tap_rows = pick_rows(tap_picks(linear_table, square_table, power_table, low_power_table,
+                                       high_select, low_select), low);
     endfunction
 
     // CODE REGISTER
@@ -223,6 +256,34 @@ module hulda_logic (
             code_now    <= code;
             high_select <= 8'b1 << code[5:3];
             low_select  <= 8'b1 << code[2:0];
+        end
+    end
+
+    // The current tap's tables are looked up from the code pins and its
+    // seven rows reduced to two ahead of the code register, because the
+    // select fan-out, the lookup and the tree do not fit into stage 1 at the
+    // slow corner. Tap 0's tables are loaded by the fourth edge after
+    // release, before any nonzero code.
+    logic [SUM_BITS-1:0] current_sum_next;
+    logic [SUM_BITS-1:0] current_carry_next;
+    logic [SUM_BITS-1:0] current_sum;          // T0(n[k]) in carry-save form
+    logic [SUM_BITS-1:0] current_carry;
+
+    hulda_compressor #(.ROWS(TAP_ROWS), .WIDTH(SUM_BITS)) current_tree (
+        .rows  (pick_rows(tap_picks(tap[0].linear_table, tap[0].square_table, tap[0].power_table,
+                                    tap[0].low_power_table, 8'b1 << code[5:3], 8'b1 << code[2:0]),
+                          code[2:0])),
+        .sum   (current_sum_next),
+        .carry (current_carry_next)
+    );
+
+    always_ff @(posedge clk_code or negedge rst_n) begin
+        if (!rst_n) begin
+            current_sum   <= '0;
+            current_carry <= '0;
+        end else begin
+            current_sum   <= current_sum_next;
+            current_carry <= current_carry_next;
         end
     end
 
@@ -268,96 +329,93 @@ module hulda_logic (
     end
 
     // STAGE 1: DROOP ESTIMATE
-    logic [SUM_BITS-1:0] current_sum;
-    logic [SUM_BITS-1:0] current_carry;
+    logic [SUM_BITS-1:0] droop_sum;
+    logic [SUM_BITS-1:0] droop_carry;
     logic [SUM_BITS-1:0] scale_sum;            // (1 - dref + d) 2^12
     logic signed [17:0]  scale;                // 1 - dref + d, units of 2^-16
     logic [5:0]          code_scale;
 
-    hulda_compressor #(.ROWS(TAP_ROWS + 2), .WIDTH(SUM_BITS)) current_tree (
-        .rows  ({tap_rows(tap[0].linear_table, tap[0].square_table, tap[0].power_table, tap[0].low_power_table,
-                          high_select, low_select, code_now[2:0]),
-                 partial_sum[0], partial_carry[0]}),
-        .sum   (current_sum),
-        .carry (current_carry)
+    hulda_compressor #(.ROWS(4), .WIDTH(SUM_BITS)) droop_tree (
+        .rows  ({current_sum, current_carry, partial_sum[0], partial_carry[0]}),
+        .sum   (droop_sum),
+        .carry (droop_carry)
     );
 
     hulda_adder #(.WIDTH(SUM_BITS)) scale_adder (
-        .a     (current_sum),
-        .b     (current_carry),
+        .a     (droop_sum),
+        .b     (droop_carry),
         .total (scale_sum)
     );
 
-    // The radix-4 Booth digits of n for the product in stage 2 are formed
-    // here from the code register. n is unsigned, so the top digit is n[5].
-    logic [3:0] digit_one;                     // |digit| = 1
-    logic [3:0] digit_two;                     // |digit| = 2
-    logic [3:0] digit_negative;
-    logic [3:0] digit_one_next;
-    logic [3:0] digit_two_next;
-    logic [3:0] digit_negative_next;
-    logic [8:0] code_extended;                 // {0, 0, n, 0}
-
-    assign code_extended = {2'b00, code_now, 1'b0};
-
-    always_comb begin
-        for (int i = 0; i < 4; i++) begin
-            digit_one_next[i]      = code_extended[2*i+1] ^ code_extended[2*i];
-            digit_two_next[i]      = code_extended[2*i+2] ? !code_extended[2*i+1] && !code_extended[2*i]
-                                                          : code_extended[2*i+1] && code_extended[2*i];
-            digit_negative_next[i] = code_extended[2*i+2];
-        end
-    end
-
-    always_ff @(posedge clk_code or negedge rst_n) begin
-        if (!rst_n) begin
-            scale          <= '0;
-            code_scale     <= '0;
-            digit_one      <= '0;
-            digit_two      <= '0;
-            digit_negative <= '0;
-        end else begin
-            scale          <= scale_sum[29:12];
-            code_scale     <= code_now;
-            digit_one      <= digit_one_next;
-            digit_two      <= digit_two_next;
-            digit_negative <= digit_negative_next;
-        end
-    end
-
-    // STAGE 2: SCALE AND ROUND
-    // Only bits 23:16 of 4 n scale + 2^15 are used, because the clamp below
-    // is decided from the scale alone, so the product runs modulo 2^24. A
-    // negative digit row is the inverted multiple, and its +1 goes into the
-    // last row beside the rounding bit.
+    // The radix-4 Booth rows of 4 n scale and the first level of their tree
+    // are formed at the end of stage 1, because they do not fit into stage 2
+    // at the slow corner. n is unsigned, so the top digit is n[5]. Only bits 23:16 of
+    // 4 n scale + 2^15 are used, because the clamp below is decided from the
+    // scale alone, so the product runs modulo 2^24. A negative digit row is
+    // the inverted multiple, and its +1 goes into the last row beside the
+    // rounding bit.
     localparam int PRODUCT_BITS = 24;
 
-    logic [4:0][PRODUCT_BITS-1:0] product_rows;
-    logic [PRODUCT_BITS-1:0]      product_sum;
-    logic [PRODUCT_BITS-1:0]      product_carry;
-    logic [PRODUCT_BITS-1:0]      scaled_round;  // 4 n scale + 2^15
-    logic [7:0]                   rounded;
-    logic [PRODUCT_BITS-1:0]      scale_wide;
+    logic [3:0]                   digit_one;       // |digit| = 1
+    logic [3:0]                   digit_two;       // |digit| = 2
+    logic [3:0]                   digit_negative;
+    logic [8:0]                   code_extended;   // {0, 0, n, 0}
+    logic signed [17:0]           scale_next;
+    logic [4:0][PRODUCT_BITS-1:0] booth_rows;
+    logic [3:0][PRODUCT_BITS-1:0] product_rows_next;
+    logic [3:0][PRODUCT_BITS-1:0] product_rows;
 
-    assign scale_wide = PRODUCT_BITS'(scale);
+    assign code_extended = {2'b00, code_now, 1'b0};
+    assign scale_next    = scale_sum[29:12];
 
     always_comb begin
+        logic [PRODUCT_BITS-1:0] scale_wide;
         logic [PRODUCT_BITS-1:0] multiple;
         logic [PRODUCT_BITS-1:0] correction;
 
+        scale_wide = PRODUCT_BITS'(scale_next);
         correction = PRODUCT_BITS'(32768);
         for (int i = 0; i < 4; i++) begin
+            digit_one[i]      = code_extended[2*i+1] ^ code_extended[2*i];
+            digit_two[i]      = code_extended[2*i+2] ? !code_extended[2*i+1] && !code_extended[2*i]
+                                                     : code_extended[2*i+1] && code_extended[2*i];
+            digit_negative[i] = code_extended[2*i+2];
+
             multiple = digit_one[i] ? scale_wide : digit_two[i] ? scale_wide << 1 : '0;
             if (digit_negative[i]) begin
                 multiple   = ~multiple;
                 correction = correction | PRODUCT_BITS'(1) << (2 + 2 * i);
             end
-            product_rows[i] = multiple << (2 + 2 * i);
+            booth_rows[i] = multiple << (2 + 2 * i);
         end
-        product_rows[4] = correction;
+        booth_rows[4] = correction;
+
+        product_rows_next[0] = booth_rows[0] ^ booth_rows[1] ^ booth_rows[2];
+        product_rows_next[1] = (booth_rows[0] & booth_rows[1] | booth_rows[0] & booth_rows[2]
+                                | booth_rows[1] & booth_rows[2]) << 1;
+        product_rows_next[2] = booth_rows[3];
+        product_rows_next[3] = booth_rows[4];
     end
 
-    hulda_compressor #(.ROWS(5), .WIDTH(PRODUCT_BITS)) product_tree (
+    always_ff @(posedge clk_code or negedge rst_n) begin
+        if (!rst_n) begin
+            scale        <= '0;
+            code_scale   <= '0;
+            product_rows <= '0;
+        end else begin
+            scale        <= scale_next;
+            code_scale   <= code_now;
+            product_rows <= product_rows_next;
+        end
+    end
+
+    // STAGE 2: SCALE AND ROUND
+    logic [PRODUCT_BITS-1:0] product_sum;
+    logic [PRODUCT_BITS-1:0] product_carry;
+    logic [PRODUCT_BITS-1:0] scaled_round;     // 4 n scale + 2^15
+    logic [7:0]              rounded;
+
+    hulda_compressor #(.ROWS(4), .WIDTH(PRODUCT_BITS)) product_tree (
         .rows  (product_rows),
         .sum   (product_sum),
         .carry (product_carry)

@@ -425,10 +425,10 @@ def test_rtl_matches_model(tmp_path, vector_lines):
     assert _figure(output, "unknown_outputs") == 0, output
 
 
-# The tables are loaded over the first six edges after release, so five
-# zero codes are enough and four are not.
-@pytest.mark.parametrize("zeros, clean", [(5, True), (4, False)])
-def test_tables_ready_from_the_sixth_edge(tmp_path, zeros, clean):
+# The tables are loaded over the first seven edges after release, so six
+# zero codes are enough and five are not.
+@pytest.mark.parametrize("zeros, clean", [(6, True), (5, False)])
+def test_tables_ready_from_the_seventh_edge(tmp_path, zeros, clean):
     rng = random.Random(13)
     lines = []
     for regs in _register_sets()[:6]:

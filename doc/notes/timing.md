@@ -9,7 +9,8 @@ no carry-propagate add sits between the taps.
 
 Every tap term T(n) = 64 Ac n + Bc n^2 is summed from seven rows. With
 n = 8a + b, the rows come from eight-entry tables of Ac k, Bc k and Bc k^2.
-Those tables, like Ac and Bc, depend only on the trim pins.
+Those tables, like Ac and Bc, depend only on the trim pins. They are now
+computed into registers after reset release (see the last section).
 
 ## What was run
 
@@ -41,12 +42,12 @@ run takes about 2 minutes on one core.
 | Excluded cells | lpflow, probe | as in the stock sky130hd platform |
 | Clock | clk_code, 8.743 ns, ideal | no clock tree before placement |
 | Derate | 0.95 early, 1.05 late | |
-| code, rst_n | 2.2 ns max and 0.2 ns min input delay, driven by buf_2 | launched by clk_code flip-flops outside the block, with a quarter period for their clock-to-output delay and route |
-| pd_* pins | false path | static, written while rst_n is asserted |
+| Inputs | 2.2 ns max and 0.2 ns min input delay, driven by buf_2 | launched by clk_code flip-flops outside the block, with a quarter period for their clock-to-output delay and route |
+| pd_* pins | false path in the first version, timed as the other inputs since | the first version's products were combinational |
 | Outputs | 4.37 ns max and 0 ns min output delay, 10 fF | settled half a period after the edge, and the array has no hold requirement |
 | Wires | none | nothing is placed, and no wire-load model is set |
 
-## Results
+## Results of the first version
 
 | Check | Worst slack |
 |---|---|
@@ -75,9 +76,8 @@ therefore left on one buf_8 driving 281 flip-flops, with a 2.19 ns slew
 against the 1.5 ns limit (its recovery and removal checks pass), and the
 buffers on static trim pins are 9 ps over the same limit.
 
-Measured without the false path, the trim pins settle at the registers within
-21.8 ns at this corner. rst_n must stay asserted for at least three clk_code
-cycles after a pin write.
+Measured without the false path, the trim pins settled at the registers
+within 21.8 ns at this corner.
 
 ## Restructuring
 
@@ -105,3 +105,37 @@ through the Resizer. We changed the following:
 The bit-exact model in hulda/predistorter.py and the Icarus check in
 tests/test_predistorter.py pass on the restructured RTL, including the clamp
 limits for every code where a register set reaches them.
+
+## Registered products
+
+The routed flow of the first version missed setup at the slow corner (the
+logic flow note has the runs). The trim products are now formed after reset
+release by two shared radix-4 Booth multipliers, one tap a cycle, through an
+operand register, a carry-save product register, a coefficient register
+(Ac and Bc) and the table registers of that tap. Every table holds its final
+value from the seventh edge after release, so the code must stay 0 for six
+edges. The Icarus check in tests/test_predistorter.py runs six zero codes
+clean and finds mismatches with five. The current tap's table lookup now
+runs from the code pins ahead of the code register, and the picks are held
+beside the code.
+
+`make timing` on this version gave:
+
+| Check | Worst slack |
+|---|---|
+| Setup after buffering and sizing | +0.050 ns |
+| Hold after buffering and sizing | +0.580 ns |
+| Stage 1, into the scale register | +0.577 ns |
+| Stage 2, into the enable register | +0.050 ns |
+| Past taps | +0.706 ns |
+| Products, into the carry-save registers | +1.018 ns |
+| Coefficients | +3.210 ns |
+| Tables | +1.157 ns |
+| Code register | +3.348 ns |
+
+The netlist has 16,379 cells and 106,535 um2 of cell area, against 22,717
+cells and 125,851 um2 before. Stage 2 is the same logic as in the first
+version, yet its slack moved from +0.395 to +0.050 ns with the new mapping,
+so these pre-layout figures move by a few hundred ps from one netlist to the
+next. The routed figures are the ones that count.
+
