@@ -46,7 +46,7 @@ could no longer close was stopped, so some have no routed figures.
 | 2 | products registered (one tap a cycle), tables loaded from a carry-save product | stock adder map | setup -1.77 ns after CTS (scale register), stopped |
 | 3 | as run 2 | no adder map | 13,471 instances after floorplan. Setup -1.00 ns after CTS and -1.18 ns in the global-route repair, 18.5 minutes in, stopped |
 | 4 | operands, coefficients and reference registered, current tap looked up ahead of the code register | no adder map | 14,122 instances. Setup -0.52 ns after CTS, now in stage 2 (Booth digit register to cell_en), stopped |
-| 5 | Booth rows and their first tree level at the end of stage 1, current tap reduced to two rows ahead of the code register | no adder map | see the results |
+| 5 | Booth rows and their first tree level at the end of stage 1, current tap reduced to two rows ahead of the code register | no adder map | setup closes to -0.009 ns before detailed route, which does not converge (see the results) |
 
 **Stage 1 missed by 1.7 ns (runs 1 and 2).** The flow's synthesis maps the
 carry-save trees onto the sky130_fd_sc_hd full-adder cell (extract_fa and
@@ -93,4 +93,25 @@ scale at n = 0, so the outputs are 0 and known throughout.
 
 ## Results
 
-Results of the last run are below.
+Run 5 was started through the bench (`signoff sim signoff/hulda.toml flow
+--corner tt`) and stopped in detailed routing, so the bench has printed no
+figures yet. The flow's own figures, with both corners loaded and estimated
+parasitics:
+
+| Step | Setup | Hold |
+|---|---|---|
+| After CTS repair | +0.032 ns | +0.151 ns |
+| After global-route repair | -0.009 ns (2 endpoints, product row registers) | +0.177 ns |
+
+Yosys reported 21,871 cells, of which about 7,800 unused buffers were
+removed at floorplan, which left 13,861 instances. The flow reached detailed
+routing after about 17 minutes.
+
+**Detailed routing does not converge.** Global routing ended with no
+overflow, at 53% of met1 and 58% of met2. The detailed router then left
+11,920 violations after its first iteration (11 minutes) and 8,549 after the
+second (10 minutes), most of them met1 shorts (5,634) and met1 spacing
+(2,101). Nearly all wire runs on met1 and met2 (420 mm of 494 mm). Lower
+placement density, a larger die or a higher layer adjustment for met1 are
+the next things to try. The run time also has to come down, because a bench
+run of this length does not fit beside the whole-circuit benches in CI.

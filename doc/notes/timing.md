@@ -110,32 +110,31 @@ limits for every code where a register set reaches them.
 
 The routed flow of the first version missed setup at the slow corner (the
 logic flow note has the runs). The trim products are now formed after reset
-release by two shared radix-4 Booth multipliers, one tap a cycle, through an
-operand register, a carry-save product register, a coefficient register
-(Ac and Bc) and the table registers of that tap. Every table holds its final
-value from the seventh edge after release, so the code must stay 0 for six
-edges. The Icarus check in tests/test_predistorter.py runs six zero codes
-clean and finds mismatches with five. The current tap's table lookup now
-runs from the code pins ahead of the code register, and the picks are held
-beside the code.
+release by two shared radix-4 Booth multipliers, one tap a cycle, and every
+table holds its final value from the seventh edge after release. Two stage
+boundaries moved as well, with the latency unchanged:
+
+- The current tap's tables are looked up from the code pins, and its seven
+  rows are reduced to two, ahead of the code register. Stage 1 adds those
+  two rows and the past-tap sum in a four-row tree.
+- The Booth rows of 4 n scale and their first tree level are formed at the
+  end of stage 1, so stage 2 starts from four registered rows.
 
 `make timing` on this version gave:
 
 | Check | Worst slack |
 |---|---|
-| Setup after buffering and sizing | +0.050 ns |
-| Hold after buffering and sizing | +0.580 ns |
-| Stage 1, into the scale register | +0.577 ns |
-| Stage 2, into the enable register | +0.050 ns |
-| Past taps | +0.706 ns |
-| Products, into the carry-save registers | +1.018 ns |
-| Coefficients | +3.210 ns |
-| Tables | +1.157 ns |
-| Code register | +3.348 ns |
+| Setup after buffering and sizing | +0.277 ns |
+| Hold after buffering and sizing | +0.533 ns |
+| Stage 1, into the scale and product row registers | +2.364 ns |
+| Stage 2, into the enable register | +0.912 ns |
+| Past taps and the current tap, from the code pins | +0.277 ns |
+| Products, into the carry-save registers | +1.108 ns |
+| Coefficients | +3.405 ns |
+| Tables | +1.091 ns |
+| Code register | +4.668 ns |
 
-The netlist has 16,379 cells and 106,535 um2 of cell area, against 22,717
-cells and 125,851 um2 before. Stage 2 is the same logic as in the first
-version, yet its slack moved from +0.395 to +0.050 ns with the new mapping,
-so these pre-layout figures move by a few hundred ps from one netlist to the
-next. The routed figures are the ones that count.
-
+The script sorts registers into these groups by the names of the nets they
+drive, and the current tap's registers fall into the past-tap group. The
+netlist has 16,522 cells and 107,154 um2 of cell area, against 22,717 cells
+and 125,851 um2 before.
