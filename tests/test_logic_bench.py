@@ -214,3 +214,18 @@ def test_reset_test_rejects_a_missing_trim_file(tmp_path):
     with pytest.raises(BenchError, match="did not load"):
         logic.simulate(tmp_path, image, [f"+trim={tmp_path / 'none.hex'}", "+reset_edges=16", "+settle_edges=8",
                                          "+unknown_edges=4", "+run_edges=8", "+seed=1"])
+
+
+# The tables are loaded over the first seven edges after release, so six
+# zero codes are enough and five are not.
+@pytest.mark.parametrize("zeros, clean", [(6, True), (5, False)])
+def test_tables_ready_from_the_seventh_edge(tmp_path, monkeypatch, zeros, clean):
+    _require_icarus()
+    monkeypatch.setattr(logic, "SETTLE_EDGES", zeros)
+    rng = random.Random(13)
+    parts = [logic.segment(label, regs, [[63, 40] + [rng.randrange(64) for _ in range(10)]], rng)
+             for label, regs in logic.register_sets(random.Random(7))[:6]]
+    lines, origins = logic.vector_lines(parts)
+    counts, _ = logic.run_check(tmp_path, lines, origins)
+    assert counts["unknown_outputs"] == 0
+    assert (counts["mismatches"] == 0) == clean

@@ -9,7 +9,8 @@ no carry-propagate add sits between the taps.
 
 Every tap term T(n) = 64 Ac n + Bc n^2 is summed from seven rows. With
 n = 8a + b, the rows come from eight-entry tables of Ac k, Bc k and Bc k^2.
-Those tables, like Ac and Bc, depend only on the trim pins.
+Those tables, like Ac and Bc, depend only on the trim pins. They are now
+computed into registers after reset release (see the last section).
 
 ## What was run
 
@@ -41,12 +42,12 @@ run takes about 2 minutes on one core.
 | Excluded cells | lpflow, probe | as in the stock sky130hd platform |
 | Clock | clk_code, 8.743 ns, ideal | no clock tree before placement |
 | Derate | 0.95 early, 1.05 late | |
-| code, rst_n | 2.2 ns max and 0.2 ns min input delay, driven by buf_2 | launched by clk_code flip-flops outside the block, with a quarter period for their clock-to-output delay and route |
-| pd_* pins | false path | static, written while rst_n is asserted |
+| Inputs | 2.2 ns max and 0.2 ns min input delay, driven by buf_2 | launched by clk_code flip-flops outside the block, with a quarter period for their clock-to-output delay and route |
+| pd_* pins | false path in the first version, timed as the other inputs since | the first version's products were combinational |
 | Outputs | 4.37 ns max and 0 ns min output delay, 10 fF | settled half a period after the edge, and the array has no hold requirement |
 | Wires | none | nothing is placed, and no wire-load model is set |
 
-## Results
+## Results of the first version
 
 | Check | Worst slack |
 |---|---|
@@ -75,9 +76,8 @@ therefore left on one buf_8 driving 281 flip-flops, with a 2.19 ns slew
 against the 1.5 ns limit (its recovery and removal checks pass), and the
 buffers on static trim pins are 9 ps over the same limit.
 
-Measured without the false path, the trim pins settle at the registers within
-21.8 ns at this corner. rst_n must stay asserted for at least three clk_code
-cycles after a pin write.
+Measured without the false path, the trim pins settled at the registers
+within 21.8 ns at this corner.
 
 ## Restructuring
 
@@ -105,3 +105,36 @@ through the Resizer. We changed the following:
 The restructured RTL matches the bit-exact model in hulda/predistorter.py
 on the logic bench, including the clamp limits for every code where a
 register set reaches them.
+
+## Registered products
+
+The routed flow of the first version missed setup at the slow corner (the
+logic flow note has the runs). The trim products are now formed after reset
+release by two shared radix-4 Booth multipliers, one tap a cycle, and every
+table holds its final value from the seventh edge after release. Two stage
+boundaries moved as well, with the latency unchanged:
+
+- The current tap's tables are looked up from the code pins, and its seven
+  rows are reduced to two, ahead of the code register. Stage 1 adds those
+  two rows and the past-tap sum in a four-row tree.
+- The Booth rows of 4 n scale and their first tree level are formed at the
+  end of stage 1, so stage 2 starts from four registered rows.
+
+`make timing` on this version gave:
+
+| Check | Worst slack |
+|---|---|
+| Setup after buffering and sizing | +0.277 ns |
+| Hold after buffering and sizing | +0.533 ns |
+| Stage 1, into the scale and product row registers | +2.364 ns |
+| Stage 2, into the enable register | +0.912 ns |
+| Past taps and the current tap, from the code pins | +0.277 ns |
+| Products, into the carry-save registers | +1.108 ns |
+| Coefficients | +3.405 ns |
+| Tables | +1.091 ns |
+| Code register | +4.668 ns |
+
+The script sorts registers into these groups by the names of the nets they
+drive, and the current tap's registers fall into the past-tap group. The
+netlist has 16,522 cells and 107,154 um2 of cell area, against 22,717 cells
+and 125,851 um2 before.
