@@ -18,10 +18,10 @@ CHECK_BENCH = ROOT / "tb" / "hulda_logic_check.sv"
 RESET_BENCH = ROOT / "tb" / "hulda_logic_reset.sv"
 
 # STIMULUS CONTRACT
-# The register pins change only while rst_n is low, rst_n stays low for
-# RESET_EDGES rising edges of a running clk_code, and the code stays 0 for
-# SETTLE_EDGES edges after release, so that the RTL may form the pin
-# products over a few cycles.
+# The register pins change only while rst_n is low, and the code stays 0 for
+# SETTLE_EDGES edges after release, while the RTL forms the pin products.
+# The reset is asynchronous, and the bench holds it for RESET_EDGES
+# edges of a running clk_code.
 RESET_EDGES = 16
 SETTLE_EDGES = 8
 
