@@ -7,7 +7,7 @@ from pathlib import Path
 import pytest
 
 from hulda import predistorter
-from hulda.logic import random_registers, trimmed_registers
+from hulda.logic import SETTLE_EDGES, random_registers, trimmed_registers
 from hulda.predistorter import RegisterFileError, Registers
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -291,7 +291,7 @@ def _write_codes(tmp_path, codes):
 
 def test_wrapper_plays_codes(tmp_path):
     regs = trimmed_registers(920, -260, (640, 470, 310, 160))
-    codes = [16] * 6 + [63] * 6 + [0, 1, 33, 62, 5]
+    codes = [0] * SETTLE_EDGES + [16] * 6 + [63] * 6 + [0, 1, 33, 62, 5]
     predistorter.write_register_file(tmp_path / "trim.hex", regs)
     _write_codes(tmp_path, codes)
     edges = 2 + len(codes) + 6
