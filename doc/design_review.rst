@@ -3,7 +3,8 @@ Design review
 
 The plan was reviewed against the requirements alone, by reviewers who had no
 part in it, the first circuit was reviewed as built (rows 8 to 16), and so
-was the trim (rows 17 to 20). Each
+were the trim (rows 17 to 20) and the logic's registered products (rows 21
+to 24). Each
 finding below has a failing case that was worked through the plan or the
 circuit, and the fix that the design now carries. The last column names what
 covers the fix in this project. Where that is a figure not yet met, the row
@@ -229,3 +230,47 @@ stands in ``signoff/pending``.
      - None to the design. A capture whose unraised full-code output lies
        0.0615 quarter LSB from a step, raised to 0.0156.
      - ``tests/test_trim.py``: ``test_dref_raise_reaches_step_tolerance``.
+   * - 21
+     - Review of the logic's registered products, by a reviewer with no part
+       in them. The trim products are formed after reset release and held
+       in registers, so a pin written with rst_n high never reaches the
+       tables. Written after edge 10 with rst_n high, trimmed pins left 9
+       of 20 outputs different from the model (code 16 gave y = 64 where
+       the model gives 62). The architecture calls the pins static and
+       says the products settle after a pin change.
+     - moderate
+     - The contract is stated in the datasheet's Pins section: the register
+       pins change only while rst_n is asserted, and code stays 0 for 8
+       clk_code edges after release (6 are needed). Continuous reloading
+       was not taken, because it adds a path from the pins into the tables
+       at every cycle.
+     - The logic bench's vector writer checks the contract
+       (``contract_errors``), and ``tests/test_logic_bench.py``:
+       ``test_tables_ready_from_the_seventh_edge``.
+   * - 22
+     - Review of the logic's registered products. The reset test ran the
+       clock during reset, where the registers without reset are already
+       known at release. Tables loading a cycle early passed it, but gave
+       15 unknown outputs with no clk_code edge in reset, as the top bench
+       releases rst_n.
+     - minor
+     - The reset test also runs with no edge in reset.
+     - The ``logic_reset`` row. ``tests/test_logic_bench.py``:
+       ``test_reset_without_edges_finds_an_early_load``.
+   * - 23
+     - Review of the logic's registered products. The code pins now feed
+       the current tap's lookup and tree ahead of the code register, so
+       their arrival time is part of the first stage, and it was stated
+       only in the flow's constraints (2.2 ns after clk_code).
+     - minor
+     - The datasheet states that code must change at most 2.2 ns after
+       the rising edge of clk_code.
+     - The ``flow_slack_slow`` row, with the constraints unchanged.
+   * - 24
+     - Review of the logic's registered products. The top bench's stiff
+       reference plays code 16 from the first edge after release, which
+       the contract's wording forbids. Its outputs are right, because
+       bypass does not read the products.
+     - low
+     - The contract exempts bypass, in the logic bench and the datasheet.
+     - The ``step_error`` row's reference run.

@@ -21,7 +21,9 @@ RESET_BENCH = ROOT / "tb" / "hulda_logic_reset.sv"
 # The register pins change only while rst_n is low, and the code stays 0 for
 # SETTLE_EDGES edges after release, while the RTL forms the pin products.
 # The reset is asynchronous, and the bench holds it for RESET_EDGES
-# edges of a running clk_code.
+# edges of a running clk_code. In bypass the outputs do not depend on the
+# products, so a bypass run (the top bench's stiff reference) may play codes
+# from the first edge.
 RESET_EDGES = 16
 SETTLE_EDGES = 8
 
@@ -324,27 +326,29 @@ def check_counts(output, cycles):
 
 # RESET TEST
 
-def expected_reset_checks():
-    return 1 + RESET_EDGES + SETTLE_EDGES + RUN_EDGES
+def expected_reset_checks(reset_edges=RESET_EDGES):
+    return 1 + reset_edges + SETTLE_EDGES + RUN_EDGES
 
 
-def run_reset(folder, regs, seed, sources=RTL_SOURCES):
+def run_reset(folder, regs, seed, sources=RTL_SOURCES, reset_edges=RESET_EDGES):
     folder = Path(folder)
-    trim = folder / f"reset_trim_{seed}.hex"
+    name = f"{seed}_{reset_edges}"
+    trim = folder / f"reset_trim_{name}.hex"
     predistorter.write_register_file(trim, regs)
-    image = compile_bench(folder, f"hulda_logic_reset_{seed}", RESET_BENCH, sources)
+    image = compile_bench(folder, f"hulda_logic_reset_{name}", RESET_BENCH, sources)
+    unknown_edges = UNKNOWN_EDGES if reset_edges else 0
     output = simulate(folder, image, [
-        f"+trim={trim}", f"+reset_edges={RESET_EDGES}", f"+settle_edges={SETTLE_EDGES}",
-        f"+unknown_edges={UNKNOWN_EDGES}", f"+run_edges={RUN_EDGES}", f"+seed={seed}",
+        f"+trim={trim}", f"+reset_edges={reset_edges}", f"+settle_edges={SETTLE_EDGES}",
+        f"+unknown_edges={unknown_edges}", f"+run_edges={RUN_EDGES}", f"+seed={seed}",
     ])
     listed = [line for line in output.splitlines() if line.startswith("unknown output")]
-    return reset_counts(output), listed
+    return reset_counts(output, reset_edges), listed
 
 
-def reset_counts(output):
+def reset_counts(output, reset_edges=RESET_EDGES):
     counts = read_counts(output, ("reset_checks", "unknown_outputs"))
-    if counts["reset_checks"] != expected_reset_checks():
-        raise BenchError(f"the reset test made {counts['reset_checks']} checks, not {expected_reset_checks()}")
+    if counts["reset_checks"] != expected_reset_checks(reset_edges):
+        raise BenchError(f"the reset test made {counts['reset_checks']} checks, not {expected_reset_checks(reset_edges)}")
     if counts["unknown_outputs"] > counts["reset_checks"]:
         raise BenchError("the reset test counts more unknown outputs than checks")
     return counts
@@ -387,13 +391,17 @@ def main():
 
     try:
         total = 0
-        for (label, regs), seed in zip(reset_sets(), RESET_SEEDS):
-            counts, listed = run_reset(folder, regs, seed)
-            print(f"# reset test, {label} pins: {counts['reset_checks']} checks, "
-                  f"{counts['unknown_outputs']} with an unknown output")
-            for text in listed:
-                print(f"# {text}")
-            total += counts["unknown_outputs"]
+        # The whole-circuit bench releases rst_n with no clk_code edge in
+        # reset, which leaves the registers without reset unknown until the
+        # logic loads them, so both kinds of reset are run.
+        for reset_edges in (RESET_EDGES, 0):
+            for (label, regs), seed in zip(reset_sets(), RESET_SEEDS):
+                counts, listed = run_reset(folder, regs, seed, reset_edges=reset_edges)
+                print(f"# reset test, {label} pins, {reset_edges} edges in reset: {counts['reset_checks']} checks, "
+                      f"{counts['unknown_outputs']} with an unknown output")
+                for text in listed:
+                    print(f"# {text}")
+                total += counts["unknown_outputs"]
         print(f"unknown_outputs = {total}")
     except BenchError as error:
         print(f"logic bench: reset test failed: {error}", file=sys.stderr)

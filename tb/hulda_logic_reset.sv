@@ -82,7 +82,7 @@ module hulda_logic_reset;
             || !$value$plusargs("unknown_edges=%d", unknown_edges) || !$value$plusargs("run_edges=%d", run_edges)
             || !$value$plusargs("seed=%d", seed))
             $fatal(1, "give +reset_edges, +settle_edges, +unknown_edges, +run_edges and +seed");
-        if (unknown_edges < 1 || unknown_edges >= reset_edges)
+        if (reset_edges > 0 && (unknown_edges < 1 || unknown_edges >= reset_edges))
             $fatal(1, "unknown_edges %0d must lie within the %0d reset edges", unknown_edges, reset_edges);
 
         // $readmemh only warns about a missing file, so every value starts unknown.
@@ -100,7 +100,11 @@ module hulda_logic_reset;
 
         // RESET
         // The pins and the code stay unknown for the first edges in reset.
+        // With no edge in reset, as in the whole-circuit bench, the pins are
+        // driven as rst_n falls.
         rst_n = 1'b0;
+        if (reset_edges == 0)
+            drive_pins();
         #1 check("after rst_n fell");
         for (int edge_index = 1; edge_index <= reset_edges; edge_index++) begin
             @(posedge clk_code);

@@ -229,3 +229,18 @@ def test_tables_ready_from_the_seventh_edge(tmp_path, monkeypatch, zeros, clean)
     counts, _ = logic.run_check(tmp_path, lines, origins)
     assert counts["unknown_outputs"] == 0
     assert (counts["mismatches"] == 0) == clean
+
+
+# Tables that load a cycle early take their entries from registers that only
+# hold values when clk_code ran during the reset.
+def test_reset_without_edges_finds_an_early_load(tmp_path):
+    _require_icarus()
+    early = tmp_path / "hulda_logic_early.sv"
+    text = logic.RTL_SOURCES[0].read_text()
+    assert "load_step == 3'(m + 3)" in text
+    early.write_text(text.replace("load_step == 3'(m + 3)", "load_step == 3'(m + 2)"))
+    regs = logic.reset_sets()[0][1]
+    with_edges, _ = logic.run_reset(tmp_path, regs, 1, [early])
+    without_edges, _ = logic.run_reset(tmp_path, regs, 1, [early], reset_edges=0)
+    assert with_edges["unknown_outputs"] == 0
+    assert without_edges["unknown_outputs"] > 0

@@ -63,23 +63,31 @@ and every part not built yet.
 ## Set-up
 
 The project needs the `signoff` sign-off command, ngspice 45 with d_cosim and
-Icarus Verilog, Yosys with read_slang, OpenROAD, Magic, netgen, KLayout's
-Python module, Python 3, and the sky130A PDK under `$PDK_ROOT`. The Makefile
-installs the Python packages that the project imports. Only a last line of
-`SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that
-every failing item stands in `signoff/pending`.
+Icarus Verilog, Yosys with read_slang, OpenROAD with OpenROAD-flow-scripts at
+`$FLOW_HOME`, Magic, netgen, KLayout's Python module, Python 3, and the
+sky130A PDK under `$PDK_ROOT`. The Makefile installs the Python packages that
+the project imports. Only a last line of `SIGNOFF PASS` from `signoff run` is
+signed off. `SIGNOFF OPEN` means that every failing item stands in
+`signoff/pending`.
 
 ```
 make top     # the whole circuit at typical: capture, trim, trimmed run, stiff reference
-make test    # unit tests of the trim, measurements, predistorter model and start-up measurement
+make test    # unit tests of the trim, model, measurements, logic bench, flow reports and plots
 ```
 
-`make top` takes about an hour on two cores and exits non-zero while a
-row that it judges is missed. `bash .ci/run` runs the tests and the logic
-timing run, runs `signoff run` on each configuration in `signoff/`, and
-prints `signoff/pending`. `make mismatch` runs 30 mismatch samples of the
-array alone. `make layout` draws the array, and `make extract` extracts it
-for the whole-circuit benches.
+`make top` takes about 45 minutes on two cores and exits non-zero while a
+row that it judges is missed. `bash .ci/run` runs the tests, extracts the
+array and runs `signoff run` on each configuration in `signoff/`, then
+prints `signoff/pending`. Other targets:
+
+| Target | What it runs |
+|---|---|
+| `make model` | The model bench at typical: block tables, decap runs, trim on the model, AM run, full-code transistor run |
+| `make model-records` | The longer model records at typical: 64-code AM-AM and AM-PM, a 64-period AM spectrum, the trim over 20 capture seeds |
+| `make mismatch` | 30 mismatch samples of the array alone |
+| `make timing` | A pre-layout synthesis and timing run of the logic at ss_100C_1v60 |
+| `make layout`, `make extract` | The array's GDS, and its extraction for the whole-circuit benches |
+| `make plots` | The datasheet plots, from the model and top runs that `signoff run` leaves |
 
 ## Files
 
@@ -87,9 +95,9 @@ for the whole-circuit benches.
 |---|---|
 | `spice/` | One block a file: `lo_receiver`, `lo_tree`, `dac_array`, `decap_grid`, and `hulda_core` above them |
 | `rtl/` | `hulda_logic`, the predistorter and decoder |
-| `tb/` | Bench parts, the LO receiver benches, the d_cosim wrapper and the RTL check |
-| `hulda/` | The trim, the measurements, the bit-exact predistorter model and the top bench |
-| `flow/` | The synthesis and timing run of the logic |
-| `layout/` | The array's layout generator (klayout.db) and its plot |
+| `tb/` | Bench parts, the LO receiver benches, the d_cosim wrapper, the logic's testbench and reset test |
+| `hulda/` | The trim, the envelope model and its bench, the measurements, the bit-exact predistorter model, the top, logic and flow benches, and the plots |
+| `flow/` | The stock OpenROAD flow of the logic, and the pre-layout timing run |
+| `layout/` | The array's layout generator (klayout.db), its extraction clean-up and its plot |
 | `signoff/` | The sign-off configurations, the locked limits and the pending list |
-| `doc/` | The design review, design notes and plots |
+| `doc/` | The datasheet, the design review, design notes and plots |
