@@ -242,8 +242,8 @@ stands in ``signoff/pending``.
      - The contract is stated in the datasheet's Pins section: the register
        pins change only while rst_n is asserted, and code stays 0 for 8
        clk_code edges after release (6 are needed). Continuous reloading
-       was not taken, because it adds a path from the pins into the tables
-       at every cycle.
+       was not taken, because the RTL was held fixed while its routed flow
+       was being closed.
      - The logic bench's vector writer checks the contract
        (``contract_errors``), and ``tests/test_logic_bench.py``:
        ``test_tables_ready_from_the_seventh_edge``.
