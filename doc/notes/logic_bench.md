@@ -7,7 +7,10 @@ without extreme pins, and 58 resets in the middle of a stream), then 227
 short segments that place the scale one step either side of the full-scale
 and zero clamps. A separate reset test starts with every register and input
 unknown and checks the outputs from the reset onwards for three register
-sets. Under `signoff sim` at tt it printed `mismatches = 0` and
+sets, once with 16 clk_code edges in reset and once with none, as the
+whole-circuit bench releases rst_n. The second kind found unknown outputs
+from tables that load a cycle early, which the first kind misses (design
+review row 22). Under `signoff sim` at tt it printed `mismatches = 0` and
 `unknown_outputs = 0` in 22.5 s.
 
 The planted fault turns the full-scale clamp compare from >= into >. It gave
