@@ -7,7 +7,7 @@ LIBERTY_SLOW := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd
 PACKAGES := numpy pytest matplotlib
 JOBS ?= 4
 
-.PHONY: all packages test top model model-records plots lorx mismatch timing layout extract layout-png signoff lock clean
+.PHONY: all packages test top model model-records plots flow lorx mismatch timing layout extract layout-png signoff lock clean
 
 all: test timing
 
@@ -52,6 +52,15 @@ model-records: packages extract
 
 lorx: extract
 	$(SIGNOFF) sim signoff/hulda.toml lorx_startup lorx_loop --corner tt,slow,fast
+
+# LOGIC FLOW
+# The stock OpenROAD flow of the logic, as the flow bench runs it. CI caps
+# detailed routing at one iteration; ROUTE_ITERATIONS=64 gives the router
+# its own limit.
+ROUTE_ITERATIONS ?= 1
+flow:
+	ROUTE_ITERATIONS=$(ROUTE_ITERATIONS) flow/run.sh
+	$(PYTHON) -m hulda.flow build/flow
 
 # LOGIC TIMING
 # A pre-layout synthesis and OpenSTA run of hulda_logic at ss_100C_1v60.

@@ -23,8 +23,18 @@ export SLOW_LIB_FILES = $(LIBERTY_DIR)/sky130_fd_sc_hd__ss_100C_1v60.lib
 export FAST_LIB_FILES = $(LIBERTY_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 
 # FLOORPLAN AND PLACEMENT
-export CORE_UTILIZATION = 45
-export PLACE_DENSITY    = 0.60
+export CORE_UTILIZATION = 30
+export PLACE_DENSITY    = 0.45
+export FASTROUTE_TCL    = $(FLOW_DIR)fastroute.tcl
+
+# DETAILED ROUTE
+# Detailed routing has not converged on this netlist (about 5 minutes and
+# several thousand violations an iteration on 4 cores), so the iterations
+# are capped and the bench always ends within CI's time. The violations
+# left at the cap are the bench's figure. `make flow ROUTE_ITERATIONS=64`
+# runs the flow with the router's own limit.
+ROUTE_ITERATIONS ?= 1
+export DETAILED_ROUTE_END_ITERATION = $(ROUTE_ITERATIONS)
 
 # TIMING REPAIR
 # The hold margin covers the difference between the flow's parasitic
