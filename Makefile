@@ -54,10 +54,10 @@ lorx: extract
 	$(SIGNOFF) sim signoff/hulda.toml lorx_startup lorx_loop --corner tt,slow,fast
 
 # LOGIC FLOW
-# The stock OpenROAD flow of the logic, as the flow bench runs it. CI caps
-# detailed routing at one iteration; ROUTE_ITERATIONS=64 gives the router
-# its own limit.
-ROUTE_ITERATIONS ?= 1
+# The stock OpenROAD flow of the logic, as the flow bench runs it. CI stops
+# detailed routing after its first iteration; ROUTE_ITERATIONS=64 gives the
+# router its own limit.
+ROUTE_ITERATIONS ?= 0
 flow:
 	ROUTE_ITERATIONS=$(ROUTE_ITERATIONS) flow/run.sh
 	$(PYTHON) -m hulda.flow build/flow

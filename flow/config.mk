@@ -28,12 +28,12 @@ export PLACE_DENSITY    = 0.45
 export FASTROUTE_TCL    = $(FLOW_DIR)fastroute.tcl
 
 # DETAILED ROUTE
-# Detailed routing has not converged on this netlist (about 5 minutes and
-# several thousand violations an iteration on 4 cores), so the iterations
-# are capped and the bench always ends within CI's time. The violations
-# left at the cap are the bench's figure. `make flow ROUTE_ITERATIONS=64`
-# runs the flow with the router's own limit.
-ROUTE_ITERATIONS ?= 1
+# Detailed routing has not converged on this netlist (6,170 violations after
+# the first iteration, and the second took over 20 minutes on 4 cores), so
+# the bench stops after the first iteration, numbered 0, to end within CI's
+# time. The violations left are the bench's figure. `make flow
+# ROUTE_ITERATIONS=64` runs the flow with the router's own limit.
+ROUTE_ITERATIONS ?= 0
 export DETAILED_ROUTE_END_ITERATION = $(ROUTE_ITERATIONS)
 
 # TIMING REPAIR
