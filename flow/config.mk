@@ -23,8 +23,19 @@ export SLOW_LIB_FILES = $(LIBERTY_DIR)/sky130_fd_sc_hd__ss_100C_1v60.lib
 export FAST_LIB_FILES = $(LIBERTY_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 
 # FLOORPLAN AND PLACEMENT
-export CORE_UTILIZATION = 45
-export PLACE_DENSITY    = 0.60
+# Every cell gets one free site on each side for its pin access on met1,
+# because the platform sets no padding. The placement density counts the
+# padding.
+export CORE_UTILIZATION = 30
+export PLACE_DENSITY    = 0.55
+export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 1
+export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
+export FASTROUTE_TCL    = $(FLOW_DIR)fastroute.tcl
+
+# DETAILED ROUTE
+# The iterations are capped so that the bench always ends. Violations that
+# remain at the cap are the bench's figure.
+export DETAILED_ROUTE_END_ITERATION = 5
 
 # TIMING REPAIR
 # The hold margin covers the difference between the flow's parasitic

@@ -6,7 +6,7 @@ work=$root/build/flow
 
 # Yosys's abc hangs in a long TMPDIR.
 export TMPDIR=/tmp
-export NUM_CORES=${NUM_CORES:-3}
+export NUM_CORES=${NUM_CORES:-4}
 
 rm -rf "$work"
 mkdir -p "$work"

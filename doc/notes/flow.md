@@ -28,17 +28,21 @@ violation stop the bench with an error, so nothing prints as zero.
 | SYNTH_ARGS | -noabc | Yosys's own abc pass turns the prefix adders into ripple chains |
 | ADDER_MAP_FILE | empty | see the second failure below |
 | CORNERS | slow fast | with SLOW_LIB_FILES and FAST_LIB_FILES from the PDK |
-| CORE_UTILIZATION, PLACE_DENSITY | 45, 0.60 | |
+| CORE_UTILIZATION, PLACE_DENSITY | 30, 0.55 | the density counts the cell padding |
+| CELL_PAD_IN_SITES_GLOBAL_PLACEMENT, CELL_PAD_IN_SITES_DETAIL_PLACEMENT | 1, 1 | a free site beside every cell for pin access (the platform sets none) |
+| FASTROUTE_TCL | flow/fastroute.tcl | global routing keeps 50% of met1 and 30% of met2 free, 20% above |
+| DETAILED_ROUTE_END_ITERATION | 5 | the bench always ends, and violations left at the cap are its figure |
 | HOLD_SLACK_MARGIN, SETUP_SLACK_MARGIN | 0.15, 0.05 ns | |
 | OR_SEED | 1 | |
-| NUM_CORES | 3 unless set | CI runs the bench beside ngspice jobs |
+| NUM_CORES | 4 unless set | |
 
 TMPDIR is set to /tmp in the script, because abc hangs in a long TMPDIR.
 
 ## Failures on the way
 
-All runs used 3 cores on a machine shared with ngspice runs. A run that
-could no longer close was stopped, so some have no routed figures.
+Runs 1 to 5 used 3 cores on a machine shared with ngspice runs, and runs 6
+and 7 used 4. A run that could no longer close was stopped, so some have no
+routed figures.
 
 | Run | RTL | Flow | Result |
 |---|---|---|---|
@@ -93,25 +97,42 @@ scale at n = 0, so the outputs are 0 and known throughout.
 
 ## Results
 
-Run 5 was started through the bench (`signoff sim signoff/hulda.toml flow
---corner tt`) and stopped in detailed routing, so the bench has printed no
-figures yet. The flow's own figures, with both corners loaded and estimated
-parasitics:
+Runs 5 to 7 were started through the bench (`signoff sim signoff/hulda.toml
+flow --corner tt`). None has reached the end of detailed routing, so the bench
+has printed no figures yet. The figures below are the flow's own, with both
+corners loaded and estimated parasitics, and the setup slack is the slow
+corner's.
 
-| Step | Setup | Hold |
-|---|---|---|
-| After CTS repair | +0.032 ns | +0.151 ns |
-| After global-route repair | -0.009 ns (2 endpoints, product row registers) | +0.177 ns |
+| Run | Floorplan and routing | Setup after CTS | Setup after global-route repair | Hold after global-route repair |
+|---|---|---|---|---|
+| 5 | CORE_UTILIZATION 45, PLACE_DENSITY 0.60, platform layer adjustment (0.2 on every layer), 3 cores | +0.032 ns | -0.009 ns (2 endpoints, product row registers) | +0.177 ns |
+| 6 | 30, 0.45, flow/fastroute.tcl (met1 0.5, met2 0.3), at most 10 detailed-route iterations, 4 cores | +0.013 ns | +0.040 ns | +0.150 ns |
+| 7 | as run 6 with one site of cell padding in global and detailed placement, PLACE_DENSITY 0.55, at most 5 iterations | +0.008 ns | -0.094 ns (product_rows[18]) | +0.154 ns |
 
-Yosys reported 21,871 cells, of which about 7,800 unused buffers were
-removed at floorplan, which left 13,861 instances. The flow reached detailed
-routing after about 17 minutes.
+| Run | Global route (met1, met2, met3 usage) | Pin access | Detailed route |
+|---|---|---|---|
+| 5 | 53%, 58%, 14%, no overflow, 715 mm | 4.3 min | 11,920 violations after iteration 0 (11 min) and 8,549 after iteration 1 (10 min), mostly met1 shorts (5,634) and met1 spacing (2,101). Stopped after about 42 minutes |
+| 6 | 49%, 47%, 15%, no overflow, 735 mm | 3.2 min in global routing and 3.2 min again in detailed routing | 6,831 violations after iteration 0 (4.7 min), of them 3,009 met1 shorts and 1,747 met1 spacing. Stopped 22 minutes in, during iteration 1 |
+| 7 | 54%, 47%, 15%, no overflow, 768 mm | 0.9 min in global routing | 6,170 violations after iteration 0 (4.4 min), of them 2,436 met1 shorts and 1,686 met1 spacing |
 
-**Detailed routing does not converge.** Global routing ended with no
-overflow, at 53% of met1 and 58% of met2. The detailed router then left
-11,920 violations after its first iteration (11 minutes) and 8,549 after the
-second (10 minutes), most of them met1 shorts (5,634) and met1 spacing
-(2,101). Nearly all wire runs on met1 and met2 (420 mm of 494 mm). Lower
-placement density, a larger die or a higher layer adjustment for met1 are
-the next things to try. The run time also has to come down, because a bench
-run of this length does not fit beside the whole-circuit benches in CI.
+Yosys reported 21,871 cells in run 5, of which about 7,800 unused buffers were
+removed at floorplan, which left 13,861 instances. The core is 111,934 um2 of
+cells at 30% in runs 6 and 7.
+
+**Detailed routing does not converge.** A third fewer cells per area, half of
+met1 held back in global routing and a free site beside every cell cut the
+violations after the first iteration only from 11,920 to 6,170, and they are
+still met1 shorts and spacing. Global routing has no overflow on any layer,
+so the shorts come from met1 access inside the cell rows and not from the
+routing demand. The violations have not been looked at by location yet.
+
+**Run time.** In run 7 the flow took 12 minutes to reach detailed routing on
+4 cores: synthesis 1.5 minutes, global placement 2.8 (eleven routability
+passes), resizing, detailed placement and CTS 1.9, global routing with its repair 3.7.
+The detailed router's first iteration alone then takes 4.4 minutes, so the
+flow cannot end within 15 minutes until routing converges in one or two
+iterations. The cell padding cut pin access from 3.2 to 0.9 minutes.
+
+**Setup after the looser floorplan.** Run 6 closed the global-route repair
+at +0.040 ns, but the padding of run 7 stretched the product row paths and
+left -0.094 ns with the same margins.
