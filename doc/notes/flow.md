@@ -51,6 +51,8 @@ routed figures.
 | 3 | as run 2 | no adder map | 13,471 instances after floorplan. Setup -1.00 ns after CTS and -1.18 ns in the global-route repair, 18.5 minutes in, stopped |
 | 4 | operands, coefficients and reference registered, current tap looked up ahead of the code register | no adder map | 14,122 instances. Setup -0.52 ns after CTS, now in stage 2 (Booth digit register to cell_en), stopped |
 | 5 | Booth rows and their first tree level at the end of stage 1, current tap reduced to two rows ahead of the code register | no adder map | setup closes to -0.009 ns before detailed route, which does not converge (see the results) |
+| 6 | as run 5 | 30% utilization, met1 held back in global routing | detailed route still slow, stopped in its second iteration (see the results) |
+| 7 | as run 5 | as run 6 with cell padding | see the results |
 
 **Stage 1 missed by 1.7 ns (runs 1 and 2).** The flow's synthesis maps the
 carry-save trees onto the sky130_fd_sc_hd full-adder cell (extract_fa and
@@ -113,18 +115,20 @@ corner's.
 |---|---|---|---|
 | 5 | 53%, 58%, 14%, no overflow, 715 mm | 4.3 min | 11,920 violations after iteration 0 (11 min) and 8,549 after iteration 1 (10 min), mostly met1 shorts (5,634) and met1 spacing (2,101). Stopped after about 42 minutes |
 | 6 | 49%, 47%, 15%, no overflow, 735 mm | 3.2 min in global routing and 3.2 min again in detailed routing | 6,831 violations after iteration 0 (4.7 min), of them 3,009 met1 shorts and 1,747 met1 spacing. Stopped 22 minutes in, during iteration 1 |
-| 7 | 54%, 47%, 15%, no overflow, 768 mm | 0.9 min in global routing | 6,170 violations after iteration 0 (4.4 min), of them 2,436 met1 shorts and 1,686 met1 spacing |
+| 7 | 54%, 47%, 15%, no overflow, 768 mm | 0.9 min in global routing | 6,170 violations after iteration 0 (4.4 min), of them 2,436 met1 shorts and 1,686 met1 spacing, 2,738 after iteration 1 (4.5 min) and 2,466 after iteration 2 (3.8 min). The make of detailed routing received a termination signal 28 minutes in, during iteration 3, with 1,056 violations at 90% of it, so the run left no routed figures |
 
 Yosys reported 21,871 cells in run 5, of which about 7,800 unused buffers were
 removed at floorplan, which left 13,861 instances. The core is 111,934 um2 of
 cells at 30% in runs 6 and 7.
 
-**Detailed routing does not converge.** A third fewer cells per area, half of
+**Detailed routing converges slowly.** A third fewer cells per area, half of
 met1 held back in global routing and a free site beside every cell cut the
-violations after the first iteration only from 11,920 to 6,170, and they are
-still met1 shorts and spacing. Global routing has no overflow on any layer,
-so the shorts come from met1 access inside the cell rows and not from the
-routing demand. The violations have not been looked at by location yet.
+violations after the first iteration from 11,920 (run 5) to 6,170 (run 7),
+still mostly met1 shorts and spacing. The second iteration of run 7 then
+removed 56% of them, against 28% in run 5, the third 10%, and the fourth had reached 1,056 at 90% of its work. Global routing has no overflow on
+any layer, so the shorts come from met1 access inside the cell rows and not
+from the routing demand. The violations have not been looked at by location
+yet.
 
 **Run time.** In run 7 the flow took 12 minutes to reach detailed routing on
 4 cores: synthesis 1.5 minutes, global placement 2.8 (eleven routability
