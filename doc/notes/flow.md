@@ -28,10 +28,9 @@ violation stop the bench with an error, so nothing prints as zero.
 | SYNTH_ARGS | -noabc | Yosys's own abc pass turns the prefix adders into ripple chains |
 | ADDER_MAP_FILE | empty | see the second failure below |
 | CORNERS | slow fast | with SLOW_LIB_FILES and FAST_LIB_FILES from the PDK |
-| CORE_UTILIZATION, PLACE_DENSITY | 30, 0.55 | the density counts the cell padding |
-| CELL_PAD_IN_SITES_GLOBAL_PLACEMENT, CELL_PAD_IN_SITES_DETAIL_PLACEMENT | 1, 1 | a free site beside every cell for pin access (the platform sets none) |
+| CORE_UTILIZATION, PLACE_DENSITY | 30, 0.45 | run 6; run 7's cell padding cost 0.13 ns of setup at the slow corner |
 | FASTROUTE_TCL | flow/fastroute.tcl | global routing keeps 50% of met1 and 30% of met2 free, 20% above |
-| DETAILED_ROUTE_END_ITERATION | 5 | the bench always ends, and violations left at the cap are its figure |
+| DETAILED_ROUTE_END_ITERATION | 0 (ROUTE_ITERATIONS) | the bench stops after the router's first iteration, so that it ends within CI's time, and the violations left are its figure; `make flow ROUTE_ITERATIONS=64` lifts the cap |
 | HOLD_SLACK_MARGIN, SETUP_SLACK_MARGIN | 0.15, 0.05 ns | |
 | OR_SEED | 1 | |
 | NUM_CORES | 4 unless set | |
