@@ -139,3 +139,25 @@ iterations. The cell padding cut pin access from 3.2 to 0.9 minutes.
 **Setup after the looser floorplan.** Run 6 closed the global-route repair
 at +0.040 ns, but the padding of run 7 stretched the product row paths and
 left -0.094 ns with the same margins.
+
+## The bench as CI runs it
+
+CI runs run 6's floorplan with the detailed router stopped after its first
+iteration, because no setting tried here lets it converge within CI's time.
+`signoff sim signoff/hulda.toml flow --corner tt` on commit cfe127f (6
+cores, nothing else on the machine) printed:
+
+| Figure | Value |
+|---|---|
+| violations | 17,544 (router's DRC report), no antenna net |
+| slack_slow_ns | +0.312 (hold; setup +0.664) |
+| slack_fast_ns | +0.173 (hold; setup +3.541) |
+| cells, area | 14,947 cells, 127,530 um2 |
+| runtime | 22.7 minutes |
+
+The first iteration ended with 12,457 violations in 37 seconds on 6 cores,
+much faster than in runs 6 and 7 on 4 cores beside ngspice runs. The
+antenna repair that follows then routes once more, which leaves the
+17,544. The slack is extracted from that route, whose shorts and spacing
+faults OpenRCX reads as they are, so the two slack rows are met only on an
+unclean layout. flow_violations stays in the pending list.
