@@ -155,9 +155,10 @@ cores, nothing else on the machine) printed:
 | cells, area | 14,947 cells, 127,530 um2 |
 | runtime | 22.7 minutes |
 
-The first iteration ended with 12,457 violations in 37 seconds on 6 cores,
-much faster than in runs 6 and 7 on 4 cores beside ngspice runs. The
-antenna repair that follows then routes once more, which leaves the
-17,544. The slack is extracted from that route, whose shorts and spacing
-faults OpenRCX reads as they are, so the two slack rows are met only on an
-unclean layout. flow_violations stays in the pending list.
+The first iteration left 6,831 violations after 3.2 minutes, as in run 6.
+The flow's antenna repair then reroutes the repaired nets, and with the cap
+each reroute is a single iteration as well, which left 12,457, 17,932 and
+finally 17,544 violations. The slack is extracted from that route, whose
+shorts and spacing faults OpenRCX reads as they are, so the two slack rows
+are met only on an unclean layout. flow_violations stays in the pending
+list.
