@@ -20,45 +20,50 @@ fits from the output envelope.
 
 ## Results
 
-Figures from the CI run of commit a850bf7 (`bash .ci/run` in a clean clone
-with an empty HOME, 2026-12-20, 8 cores, 69 minutes), unless a note says
-otherwise. The whole-circuit rows simulate the extracted array (its lumped
-copy, `make extract`) with the receiver, tree and decoupling as schematics.
-Trimmed figures come first, with bypass in parentheses. The model rows have
-no figure because the envelope model is not built yet.
+Figures from the CI run of commit 2cb0463 (`bash .ci/run` in a clean clone
+with an empty HOME, 2026-12-20, 8 cores, 62 minutes). Trimmed figures come
+first, with bypass in parentheses. "Extracted array" marks whole-circuit
+runs with the array as extracted and the receiver, tree and decoupling as
+schematics. The datasheet (`doc/datasheet.md`) has the same table with the
+pins, registers, trim procedure and application circuit.
 
-| Row | Limit | tt | slow | fast | Source | Status |
+| Parameter | Condition | Limit | tt | slow | fast | Source |
 |---|---|---|---|---|---|---|
-| Output power at full code | at least 2 dBm | 6.56 (6.66) dBm | 5.78 (5.99) dBm | 7.03 (7.13) dBm | extracted array | met |
-| Output power of the array alone, full code | at least 2 dBm | 6.86 dBm | 6.24 dBm | 7.33 dBm | extracted array | met |
-| Supply power at full code | at most 30 mW | 14.5 (14.6) mW | | | extracted array | met |
-| Static INL over nine codes | at most 0.8 LSB | 0.26 (0.11) | 0.26 (0.22) | 0.40 (0.13) | extracted array | met |
-| Static INL under mismatch, 5 samples at tt | at most 0.8 LSB | 0.258 to 0.274 (0.105 to 0.120) | | | extracted array | met |
-| INL of the array alone under mismatch, 30 samples at tt, untrimmed | at most 0.8 LSB | 0.098 to 0.128 (mean 0.109, sigma 0.008) [1] | | | extracted array | met |
-| Step error, 16 to 63 | at most 0.6% FS | 0.200 (0.637) | 0.150 (0.910) | 0.240 (0.898) | extracted array | met |
-| Step error cut by the predistorter (stretch) | at least 3 | 3.2 | 6.1 | 3.7 | extracted array | met |
-| AM second harmonic at 1 MHz, 80% | at most -36 dBc | | | | model | not built |
-| Model against transistors | at most 3% | | | | model | not built |
-| LO receiver start-up at a 0.14 V LO | at most 200 ns | 4.74 ns | 5.99 ns | 3.60 ns | extracted array | met |
-| LO receiver phase margin | at least 45 deg | 91.2 deg | 85.2 deg | 96.9 deg | schematic | met |
-| Logic setup slack, ss_100C_1v60, 5% derate | at least 0 ns | +0.247 ns | | | synthesis, unplaced | the routed flow rows are pending |
+| Output power at full code | trimmed (bypass), into 50 ohm | at least 2 dBm | 6.54 (6.65) dBm | 5.82 (5.96) dBm | 7.01 (7.11) dBm | extracted array |
+| Output power, array alone | full code, untrimmed, ideal supply | at least 2 dBm | 6.86 dBm | 6.24 dBm | 7.33 dBm | extracted array |
+| Supply power at full code | trimmed (bypass) | at most 30 mW | 14.6 (14.6) mW |  |  | extracted array |
+| Static INL, nine codes | trimmed (bypass) | at most 0.8 LSB | 0.26 (0.11) LSB | 0.32 (0.21) LSB | 0.22 (0.12) LSB | extracted array |
+| Static INL under mismatch | 5 samples at tt, trimmed (bypass) | at most 0.8 LSB | 0.25 to 0.27 (0.10 to 0.12) LSB |  |  | extracted array |
+| Step error, 16 to 63 | largest sample, trimmed (bypass) | at most 0.6 %FS | 0.172 (0.721) %FS | 0.168 (1.080) %FS | 0.242 (0.813) %FS | extracted array |
+| Step error cut | bypass over trimmed | at least 3 (stretch, tt) | 4.2 | 6.4 | 3.4 | extracted array |
+| Enable-to-LO phase | at the NAND inputs |  | 272 deg | 239 deg | 288 deg | extracted array |
+| AM second harmonic | 1 MHz AM, 80% depth, trimmed (bypass) | at most -36 dBc | -68.5 (-49.6) dBc | -57.1 (-53.2) dBc | -66.6 (-50.0) dBc | model |
+| Model against transistors | full-code envelope, trimmed | at most 3 % | 1.33 % | 1.84 % | 0.95 % | model, extracted array |
+| Full-code envelope at the load | model / transistors, trimmed |  | 0.6801 / 0.6711 V | 0.6311 / 0.6197 V | 0.7143 / 0.7076 V | model, extracted array |
+| Decoupling | C at 10 MHz, ESR | at least 270 pF at tt | 300.0 pF, 0.070 ohm | 300.2 pF, 0.066 ohm | 300.1 pF, 0.073 ohm | schematic |
+| LO receiver start-up | 0.14 V LO, every leaf within 45 to 55% duty | at most 200 ns | 4.74 ns | 5.99 ns | 3.60 ns | extracted array |
+| LO receiver phase margin |  | at least 45 deg | 91.2 deg | 85.2 deg | 96.9 deg | schematic |
 
-- [1] `make mismatch` on commit 6ad676e (the mismatch note).
+| Logic | Figure | Limit | Status |
+|---|---|---|---|
+| Mismatches against the bit-exact model (Icarus) | 0 | 0 | met |
+| Outputs unknown after reset (Icarus) | 0 | 0 | met |
+| Routing violations after the stock flow | 17,544 | 0 | missed, pending (router stopped after its first iteration) |
+| Worst slack at ss_100C_1v60, 5% derate | +0.312 ns (hold; setup +0.664) | at least 0 | met on an unclean route |
+| Worst slack at ff_n40C_1v95, 5% derate | +0.173 ns (hold; setup +3.541) | at least 0 | met on an unclean route |
 
-The trimmed INL is above bypass because the trim's static term h_0 g
-carries the array's own shape, which the logic then applies. The enables
-change at 293 deg of the LO cycle at the NAND inputs at tt (0 deg at the
-LO's rising edge there), 261 deg at slow and 308 deg at fast. The clk_code
-phase was set for the first receiver, which put tt at 270 deg, the middle
-of the LO-low half. The resized receiver delays the LO less, and the phase
-has not been set again (`signoff/pending`). The receiver keeps every tree
-leaf within 45 to 55% duty down to a 0.14 V LO (peak-to-peak, open circuit
-behind 50 ohm) at the locked and the crossed corners, and the start-up
-bench runs at that swing. The NAND inputs see the LO inverted: a leaf is
-the fifth inversion from lo_in. `signoff/crossed.toml` runs the receiver,
-tree, array and decoupling at four crossed corners, where every row was
-met in the same CI run. `signoff/pending` lists every figure not met yet
-and every part not built yet.
+Every row of the specification is met except the routing violations of
+the logic's flow, which stand in `signoff/pending`: detailed routing does
+not converge, and the bench stops the router after its first iteration so
+that CI ends. The slack rows are read on that unclean route. The stretch
+row (step error cut at least 3 at tt) is met at every corner. Four planted
+faults are caught: the receiver's feedback on the wrong node
+(lorx_startup), a floating dummy top plate (LVS), the logic's full-scale
+clamp off by one (logic_bench), and the decap's gate and drain swapped,
+which moves the model's bank from 300 to 15.3 pF (decap_model).
+`signoff/crossed.toml` runs the receiver, tree, array and decoupling at four
+crossed corners, and `signoff/dac_array.toml` holds the drawn array's DRC,
+LVS and full-code row; both passed in the same CI run.
 
 ## Set-up
 

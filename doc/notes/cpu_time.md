@@ -98,21 +98,34 @@ not taken.
 
 ## CI
 
-The CI run of commit a850bf7 (clean clone, empty HOME, 8 cores) took 69
-minutes: about 6 minutes of tests, timing, layout, the crossed corners and
-the array's own configuration, then 61 minutes for the benches of
-signoff/hulda.toml and 80 seconds for its planted fault. Its
-eight top runs (three corners, five mismatch samples) ran side by side,
-with these ngspice seconds on the lumped extraction:
+The CI run of commit a850bf7 took 69 minutes, 61 of them for the
+benches of signoff/hulda.toml, with captures at 2.2 to 2.3 seconds per ns
+and trimmed runs at 1.8 to 2.0.
+
+The CI run of commit 2cb0463 (clean clone, empty HOME, 8 cores) took
+62 minutes, with the merged fingers, the 30 ps step, and the model,
+logic and flow benches added. The configuration ran on ten core tokens,
+with the two short configurations beside it on two more:
+
+| Stage | Wall time |
+|---|---|
+| Tests and extraction | 4 minutes |
+| Top bench, eight runs side by side | 48 minutes |
+| Flow bench (4 cores), started after the top runs and the model runs at slow and tt had their tokens | 38.8 minutes, ending 53 minutes into the configuration |
+| Planted faults, run after every bench had ended | about 8 minutes |
 
 | Run | Simulated | Seconds | Seconds per ns |
 |---|---|---|---|
-| capture | 990 ns | 2208 to 2287 | 2.2 to 2.3 |
-| stiff reference | 238 ns | 649 to 678 | 2.7 to 2.8 |
-| trimmed, corners | 727 ns | 1292 to 1393 | 1.8 to 1.9 |
-| trimmed, mismatch samples | 543 ns | 1036 to 1083 | 1.9 to 2.0 |
+| capture | 998 ns | 1657 to 1797 | 1.7 to 1.8 |
+| stiff reference | 211 ns | 478 to 526 | 2.3 to 2.5 |
+| trimmed, corners | 736 ns | 1140 to 1201 | 1.5 to 1.6 |
+| trimmed, mismatch samples | 579 ns | 937 to 1006 | 1.6 to 1.7 |
 
-We have not measured the same run alone on an idle machine. The top bench
-is over 60 minutes of CI against the 30 aimed at. The next cuts that keep
-every row are the capture plateaus (the architecture's first choice) and a
-trimmed run split into a staircase and a step run side by side.
+The whole-circuit runs took about a quarter less per ns than in the run of
+a850bf7, although the flow's four threads and the model benches shared the
+cores with them. The run is over the 60 minutes allowed because the flow
+bench did not start with the top runs, as its place in the configuration
+was meant to make it, and the faults waited for it. Next: a shorter flow
+bench (its detailed routing does not converge, which is the pending row),
+and fewer tokens for the configuration, so that the flow's threads do not
+slow the whole-circuit runs.
