@@ -7,7 +7,7 @@ LIBERTY_SLOW := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd
 PACKAGES := numpy pytest matplotlib
 JOBS ?= 4
 
-.PHONY: all packages test top model model-records plots flow lorx mismatch timing layout extract layout-png signoff lock clean
+.PHONY: all packages test top model model-records plots flow flow-build lorx mismatch timing layout extract layout-png signoff lock clean
 
 all: test timing
 
@@ -56,11 +56,19 @@ lorx: extract
 # LOGIC FLOW
 # The stock OpenROAD flow of the logic, as the flow bench runs it. CI stops
 # detailed routing after its first iteration; ROUTE_ITERATIONS=64 gives the
-# router its own limit.
+# router its own limit. flow-build reruns the flow only when the RTL or a
+# file of flow/ is newer than the last complete build with the same limit,
+# whose last step writes its stamp.
 ROUTE_ITERATIONS ?= 0
-flow:
+FLOW_SOURCES := rtl/hulda_logic.sv $(filter-out flow/bench.sh,$(wildcard flow/*))
+FLOW_DONE := build/flow/done.$(ROUTE_ITERATIONS)
+$(FLOW_DONE): $(FLOW_SOURCES)
 	ROUTE_ITERATIONS=$(ROUTE_ITERATIONS) flow/run.sh
-	$(PYTHON) -m hulda.flow build/flow
+
+flow-build: $(FLOW_DONE)
+
+flow:
+	flow/bench.sh
 
 # LOGIC TIMING
 # A pre-layout synthesis and OpenSTA run of hulda_logic at ss_100C_1v60.

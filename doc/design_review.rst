@@ -274,3 +274,26 @@ stands in ``signoff/pending``.
      - low
      - The contract exempts bypass, in the logic bench and the datasheet.
      - The ``step_error`` row's reference run.
+   * - 25
+     - The INL staircase levels were shortened from six samples to four to
+       cut whole-circuit CPU time (the burst plateaus of finding 7 stay at
+       six). Review by a reviewer with no part in the change: the logic's
+       four taps see the new code only from the fourth sample of a level,
+       so the two samples read include one that is not settled. On the
+       first-cycle-ramp case, seed 1, code 8 gave y = 32 on the third
+       sample and 31 on the fourth, and the staircase read 0.045 LSB
+       against a settled INL of 0.148 LSB.
+     - moderate
+     - Staircase levels of five samples (taps plus the two samples read,
+       less one), and three leading samples of code 0, so that the logic
+       still sees code 0 for 8 edges after release. The capture goes from
+       110 to 96 samples and the trimmed run from 80 to 66. On the budget
+       droop case with envelope noise of 1e-4 of full scale, the predicted
+       step error over capture seeds 1 to 20 was a mean of 0.212% and a
+       worst of 0.270% with six-sample levels, and 0.209% and 0.209% with
+       five (a synthetic study with the test suite's envelope).
+     - ``tests/test_trim.py``: ``test_staircase_reads_settled_logic``,
+       ``test_staircase_inl_reads_settled_inl``. ``tests/test_top.py``:
+       ``test_runs_hold_code_0_while_the_logic_settles``. The ``inl`` and
+       ``inl_mismatch`` rows.
+

@@ -28,13 +28,18 @@ export PLACE_DENSITY    = 0.45
 export FASTROUTE_TCL    = $(FLOW_DIR)fastroute.tcl
 
 # DETAILED ROUTE
-# Detailed routing has not converged on this netlist (6,170 violations after
-# the first iteration, and the second took over 20 minutes on 4 cores), so
-# the bench stops after the first iteration, numbered 0, to end within CI's
-# time. The violations left are the bench's figure. `make flow
-# ROUTE_ITERATIONS=64` runs the flow with the router's own limit.
+# With the router's own limit the route converges to no violation in nine
+# iterations, but detailed routing alone takes about 39 minutes on 4 cores,
+# which CI can't hold beside the whole-circuit runs. The bench therefore
+# stops after the first iteration, numbered 0, and the violations left are
+# its figure. `make flow ROUTE_ITERATIONS=64` runs the full route. With the
+# cap, the flow's antenna repair would reroute the repaired nets with the
+# same single iteration and add violations, so it runs only without the cap.
 ROUTE_ITERATIONS ?= 0
 export DETAILED_ROUTE_END_ITERATION = $(ROUTE_ITERATIONS)
+ifeq ($(ROUTE_ITERATIONS),0)
+export SKIP_ANTENNA_REPAIR_POST_DRT = 1
+endif
 
 # TIMING REPAIR
 # The hold margin covers the difference between the flow's parasitic

@@ -26,3 +26,7 @@ ROUTED_ODB=$work/results/sky130hd/hulda_logic/base/5_route.odb FLOW_SDC=$root/fl
     echo "routed report failed, see $work/report.log" >&2
     exit 1
 }
+
+# The last step, so that make takes a build as complete only when both the
+# flow and its report ended.
+date -u +%FT%TZ > "$work/done.${ROUTE_ITERATIONS:-0}"

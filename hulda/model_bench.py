@@ -8,7 +8,7 @@ from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
-from hulda import measure, model, predistorter, top, trim
+from hulda import logic, measure, model, predistorter, top, trim
 
 # BLOCK TABLE RUN
 # The receiver, tree and array on the stiff supply, one code period a code,
@@ -20,7 +20,7 @@ TABLE_CODES = (0, 8, 16, 24, 32, 40, 48, 56, 62, 63)
 TABLE_LEAD = [0]
 
 # FULL-CODE TRANSISTOR RUN
-AGREEMENT_CODES = [0] * top.STARTUP_SAMPLES + [trim.FULL_CODE] * 6
+AGREEMENT_CODES = [0] * logic.SETTLE_EDGES + [trim.FULL_CODE] * 6
 
 # DECAP RUNS
 DECAP_AC_DECK = top.ROOT / "tb" / "decap_ac.sp"

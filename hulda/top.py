@@ -34,7 +34,10 @@ FIRST_EDGE = CODE_PERIOD + CLOCK_PHASE  # edge that samples codes[0]
 CLOCK_EDGE = 100e-12
 
 # SEQUENCES
-STARTUP_SAMPLES = logic.SETTLE_EDGES  # code 0 while the logic forms its pin products
+# The logic needs code 0 for SETTLE_EDGES edges after release while it forms
+# its pin products. Capture and trimmed runs open with the staircase, whose
+# first level is code 0, so that level counts toward them.
+STARTUP_SAMPLES = logic.SETTLE_EDGES - trim.INL_PLATEAU_SAMPLES
 REFERENCE_LEAD = 8
 STEP_WINDOW = 12
 STEP_LOW, STEP_HIGH = 16, trim.FULL_CODE
@@ -77,7 +80,7 @@ def corner():
 
 # CODE SEQUENCES
 def staircase():
-    return [code for code in trim.INL_CODES for _ in range(trim.PLATEAU_SAMPLES)]
+    return [code for code in trim.INL_CODES for _ in range(trim.INL_PLATEAU_SAMPLES)]
 
 
 def step_codes():

@@ -17,7 +17,13 @@ class TrimError(ValueError):
 # CAPTURE PLAN
 FULL_CODE = 63
 INL_CODES = (0, 8, 16, 24, 32, 40, 48, 56, FULL_CODE)
+# The burst plateaus and the low level ahead of every step are six samples,
+# so that the 63 to 16 transition has settled before the 16 to 63 step. The
+# staircase steps by 8 codes at most, so its levels are shorter. The logic's
+# four taps see the new code from the fourth sample of a level, and the last
+# two samples of a level are read, so a level takes five.
 PLATEAU_SAMPLES = 6
+INL_PLATEAU_SAMPLES = 5
 # The full-code burst plateau is twice as long, so that the bypass capture
 # also holds the twelve-sample step window that the step error reads.
 BURST_PLATEAUS = ((16, PLATEAU_SAMPLES), (FULL_CODE, 2 * PLATEAU_SAMPLES), (16, PLATEAU_SAMPLES))
@@ -98,7 +104,7 @@ def capture_plan(seed=DEFAULT_SEED):
 
     # INL staircase
     for code in INL_CODES:
-        plateau(code, burst=False)
+        plateau(code, burst=False, length=INL_PLATEAU_SAMPLES)
 
     # bursts
     for code, length in BURST_PLATEAUS:
@@ -120,7 +126,7 @@ def capture_plan(seed=DEFAULT_SEED):
 
 
 # A capture file holds no labels, so they are read from the codes. A plateau
-# is a run of at least six equal codes, and a plateau entered by a step of at
+# is a run of at least five equal codes, and a plateau entered by a step of at
 # least 16 codes starts at a burst edge.
 def sample_weights(codes):
     codes = np.asarray(codes)
@@ -130,7 +136,7 @@ def sample_weights(codes):
         stop = start
         while stop < len(codes) and codes[stop] == codes[start]:
             stop += 1
-        if stop - start >= PLATEAU_SAMPLES:
+        if stop - start >= INL_PLATEAU_SAMPLES:
             weights[stop - SETTLED_SAMPLES:stop] = HELD_WEIGHT
             if start > 0 and abs(int(codes[start]) - int(codes[start - 1])) >= BURST_STEP:
                 weights[start:start + EDGE_SAMPLES] = HELD_WEIGHT

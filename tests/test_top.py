@@ -140,3 +140,17 @@ def test_plateau_levels_first_and_last():
     amplitudes = np.concatenate((np.linspace(0, 1, 6), np.linspace(2, 3, 6), np.linspace(4, 5, 6)))
     levels = top.plateau_levels(amplitudes, codes, (0, 63))
     assert levels == pytest.approx([0.9, 4.9])
+
+
+# RUN SEQUENCES
+@pytest.mark.parametrize("codes", [top.capture_codes(), top.trimmed_codes(False), top.trimmed_codes(True)])
+def test_runs_hold_code_0_while_the_logic_settles(codes):
+    first = next(index for index, code in enumerate(codes) if code != 0)
+    assert first >= top.logic.SETTLE_EDGES
+
+
+def test_run_lengths():
+    assert len(top.capture_codes()) == 3 + 45 + 24 + 24
+    assert len(top.trimmed_codes(False)) == 3 + 45 + 6 + 12
+    assert len(top.trimmed_codes(True)) == 3 + 45
+    assert top.trimmed_codes(False)[-18:] == [16] * 6 + [63] * 12

@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from hulda import measure, predistorter, trim
+from hulda import measure, predistorter, top, trim
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -112,24 +112,29 @@ def run_entry(capture, folder):
 # CAPTURE PLAN
 def test_plan_layout(plan):
     codes = plan.codes
-    assert len(codes) == 9 * 6 + 4 * 6 + 24
-    assert codes[:54] == tuple(code for code in trim.INL_CODES for _ in range(6))
-    assert codes[54:78] == (16,) * 6 + (63,) * 12 + (16,) * 6
-    assert all(0 <= code <= 63 for code in codes[78:])
+    assert len(codes) == 9 * 5 + 4 * 6 + 24
+    assert codes[:45] == tuple(code for code in trim.INL_CODES for _ in range(5))
+    assert codes[45:69] == (16,) * 6 + (63,) * 12 + (16,) * 6
+    assert all(0 <= code <= 63 for code in codes[69:])
     assert trim.capture_plan().codes == codes
-    assert trim.capture_plan(seed=2).codes[78:] != codes[78:]
+    assert trim.capture_plan(seed=2).codes[69:] != codes[69:]
 
     assert sum(plan.settled) == 12 * 2
     assert sum(plan.after_burst_edge) == 3 * 3
     assert [index for index, edge in enumerate(plan.after_burst_edge) if edge] == [
-        54, 55, 56, 60, 61, 62, 72, 73, 74
+        45, 46, 47, 51, 52, 53, 63, 64, 65
     ]
+
+
+def test_staircase_reads_settled_logic():
+    # the two samples read must both follow TAPS samples of the level's code
+    assert trim.INL_PLATEAU_SAMPLES - trim.SETTLED_SAMPLES >= trim.TAPS - 1
 
 
 @pytest.mark.parametrize("seed", [trim.DEFAULT_SEED, *range(2, 12), 195, 196])
 def test_weights_read_from_codes_match_plan(seed):
     plan = trim.capture_plan(seed)
-    assert plan.codes[78] != plan.codes[77]
+    assert plan.codes[69] != plan.codes[68]
     assert np.array_equal(trim.sample_weights(plan.codes), plan.weights())
 
 
@@ -388,6 +393,18 @@ def test_trimmed_inl(name, plan):
     assert settled_inl(case, result.registers) <= 0.2
 
 
+# The top bench reads INL on the trimmed staircase, whose levels must be
+# long enough for the logic's taps and the rail to settle.
+@pytest.mark.parametrize("name", list(TRIMMED_INL_CASES))
+def test_staircase_inl_reads_settled_inl(name, plan):
+    case = load_case(name)
+    registers = trim.trim(plan.codes, synthetic_envelope(plan.codes, case, **TRIMMED_INL_CASES[name])).registers
+    codes = [0] * top.STARTUP_SAMPLES + top.staircase()
+    levels = predistorter.run(codes + [codes[-1]] * predistorter.LATENCY, registers)[predistorter.LATENCY:]
+    envelope = synthetic_envelope(codes, case, levels=np.array(levels) / 4)
+    assert top.inl(envelope, codes) == pytest.approx(settled_inl(case, registers), abs=0.01)
+
+
 # QUANTISATION AND D_REF
 def test_pins_are_rounded_real_values(result):
     regs = result.registers
@@ -414,7 +431,7 @@ def flat_capture(plan):
 
 def test_predicted_step_error_known_answer(plan):
     codes, envelope, start = flat_capture(plan)
-    assert start == 60
+    assert start == 51
     envelope[start] *= 0.99
     envelope[start + 1] *= 0.995
     reference = np.full(trim.STEP_WINDOW, 0.63)

@@ -90,6 +90,7 @@ prints `signoff/pending`. Other targets:
 | `make model` | The model bench at typical: block tables, decap runs, trim on the model, AM run, full-code transistor run |
 | `make model-records` | The longer model records at typical: 64-code AM-AM and AM-PM, a 64-period AM spectrum, the trim over 20 capture seeds |
 | `make mismatch` | 30 mismatch samples of the array alone |
+| `make flow` | The logic's stock OpenROAD flow with the router stopped after its first iteration, as CI runs it, and its figures; `make flow ROUTE_ITERATIONS=64` runs the full route (about 54 minutes on 4 cores) |
 | `make timing` | A pre-layout synthesis and timing run of the logic at ss_100C_1v60 |
 | `make layout`, `make extract` | The array's GDS, and its extraction for the whole-circuit benches |
 | `make plots` | The datasheet plots, from the model and top runs that `signoff run` leaves |

@@ -111,7 +111,7 @@ release view.
 
 The trim is a Python routine (`python3 -m hulda.trim CAPTURE.csv OUT_FOLDER`, which writes the register file trim.hex and trim.json) that a
 tester runs once a part, with the predistorter in bypass. The capture plays
-the nine INL codes (0, 8, 16, 24, 32, 40, 48, 56 and 63) for six samples
+the nine INL codes (0, 8, 16, 24, 32, 40, 48, 56 and 63) for five samples
 each, then 16, 63 and 16 for 6, 12 and 6 samples, then 24 samples of
 seeded random codes. The tester reads each sample's envelope over its last
 seven LO cycles, because the first cycle after a code change holds the

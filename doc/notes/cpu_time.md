@@ -96,6 +96,29 @@ deck now uses 30 ps. Moving every coupling under 0.5 fF that does not
 touch rf_out to ground as well saved only 3.5% on the same run, and was
 not taken.
 
+## Shorter staircase
+
+The nine-code INL staircase now holds each level for five samples instead
+of six, and the runs open with three samples of code 0 instead of eight,
+since the staircase's first level is code 0 and the logic needs eight (the
+design review has the reason for five). The capture shrinks from 110 to 96
+samples (998 to 876 ns simulated), the trimmed run at a corner from 80 to 66
+(736 to 614 ns), and a mismatch sample's trimmed run from 62 to 48. The top
+bench at tt, slow and fast (`signoff sim -j 3`, `--samples 0`, beside a
+four-thread flow run on 8 cores) read:
+
+| Figure | tt | slow | fast |
+|---|---|---|---|
+| capture, ngspice seconds (per ns) | 1247 (1.42) | 1233 (1.41) | 1217 (1.39) |
+| trimmed run, ngspice seconds (per ns) | 738 (1.20) | 724 (1.18) | 697 (1.14) |
+| step_pct, %FS (CI run of 2cb0463) | 0.173 (0.172) | 0.168 (0.168) | 0.242 (0.242) |
+| inl_lsb, LSB (CI run of 2cb0463) | 0.259 (0.258) | 0.322 (0.321) | 0.217 (0.217) |
+| pout_dbm, dBm (CI run of 2cb0463) | 6.545 (6.545) | 5.819 (5.819) | 7.006 (7.006) |
+
+The step error and Pout moved by at most 0.001 in their units, INL by
+0.001 LSB, and a corner's chain of capture and trimmed run is 28 samples
+shorter.
+
 ## CI
 
 The CI run of commit a850bf7 took 69 minutes, 61 of them for the

@@ -140,6 +140,57 @@ iterations. The cell padding cut pin access from 3.2 to 0.9 minutes.
 at +0.040 ns, but the padding of run 7 stretched the product row paths and
 left -0.094 ns with the same margins.
 
+## Full route (run 8)
+
+Runs 5 to 7 were the first two attempts at the flow_violations row, and
+each was stopped before the router finished. Run 8, the third, gave the
+router its own limit (DETAILED_ROUTE_END_ITERATION 64) on the database of
+the CI run of 2cb0463 (run 6's floorplan, placed and clock-routed there),
+and reran global and detailed routing from it with the flow's own make
+targets on 4 cores, beside six whole-circuit ngspice runs.
+
+| Iteration | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 |
+|---|---|---|---|---|---|---|---|---|---|
+| Violations after it | 6,831 | 3,758 | 3,767 | 882 | 137 | 25 | 3 | 3 | 0 |
+
+The route converged with no DRC violation, and check_antennas found no
+antenna net, so the flow's antenna repair changed nothing. The routed
+report (flow/report.tcl, OpenRCX) read:
+
+| Figure | Value |
+|---|---|
+| violations | 0 |
+| slack_slow_ns | +0.312 (hold; setup +0.664) |
+| slack_fast_ns | +0.173 (hold; setup +3.541) |
+| cells, area | 14,947 cells, 127,530 um2 |
+
+The slack figures are those of the capped route to the printed digits. The
+worst paths at both corners are the rst_n recovery and removal checks and
+hold paths whose nets had no violation after the first iteration, so the
+later iterations left them as they were.
+
+| Stage (4 cores, shared machine) | Wall time | CPU time |
+|---|---|---|
+| Global routing with pin access and timing repair | 6.3 min | 1,029 s |
+| Detailed routing (iterations 0 to 3 took about 6 minutes each) | 38.8 min | 7,136 s |
+| Synthesis to CTS, from the CI run of 2cb0463 | 8.5 min | about 600 s |
+
+The whole flow therefore takes about 54 minutes and 8,800 CPU-seconds. CI's
+whole-circuit runs already keep its eight cores busy for most of its time,
+so CI cannot hold the full route within 60 minutes, and the bench stops the
+router after its first iteration, as before. The row stays pending with the
+figure of the full route recorded here. A smaller netlist is the way to
+bring the full route into CI. Synthesis holds 1,466 flip-flops, 1,297 of
+them with a reset, and by the RTL's widths most of them are the four taps'
+tables, whose eight-way lookups feed the trees. Forming each tap's rows as
+small products of its two registered coefficients would drop the tables,
+but that has not been tried.
+
+A variant with li1 as the lowest routing layer (MIN_ROUTING_LAYER li1, li1
+held back by 0.99 in global routing) gave the same 6,831 violations after
+the first iteration, so the detailed router did not take li1 up in that
+setting. It was stopped there.
+
 ## The bench as CI runs it
 
 CI runs run 6's floorplan with the detailed router stopped after its first
