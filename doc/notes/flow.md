@@ -186,6 +186,25 @@ tables, whose eight-way lookups feed the trees. Forming each tap's rows as
 small products of its two registered coefficients would drop the tables,
 but that has not been tried.
 
+A first step in that direction was tried and not taken. The reference
+1 - dref was moved out of tap 0's Bc k^2 table into a register of its own,
+loaded with tap 0's tables, as an eighth row of tap 0's tree. The sum is
+the same modulo 2^30, the logic bench and reset test ran clean, and a
+reviewer with no part in it found no output different in a side-by-side
+Icarus run of the old and new RTL. `make timing` gave 15,280 cells and
+99,684 um2 (from 16,522 and 107,154) and +0.471 ns of setup slack (from
++0.277). In the stock flow the floorplan held 13,210 instances against
+13,861, but the timing repair after global routing left -0.195 ns at the
+slow corner (product_rows[45], with its 0.05 ns margin), where the current
+netlist closes at +0.040 ns. A 5% smaller netlist does not bring the full
+route into CI's time, so the change waits for the larger rework of the
+tables.
+
+The flow's area-oriented mapping (ABC_AREA 1) made the netlist larger:
+Yosys reported 27,216 cells and 171,153 um2 on the current RTL, against
+21,871 and 166,229 with the default speed script, and on the RTL above the
+floorplan held 18,880 instances against 13,210. It was stopped there.
+
 A variant with li1 as the lowest routing layer (MIN_ROUTING_LAYER li1, li1
 held back by 0.99 in global routing) gave the same 6,831 violations after
 the first iteration, so the detailed router did not take li1 up in that
