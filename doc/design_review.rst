@@ -91,8 +91,8 @@ stands in ``signoff/pending``.
      - A mismatch sample runs the capture, the trim and the nine-code
        staircase only. The rate is measured, and a run over 30 minutes
        shortens the capture plateaus before any row is dropped.
-     - The top bench's ``cpu_s_*`` figures and the CPU note in
-       ``doc/notes/``.
+     - The top bench's ``wall_s_*`` and ``cpu_s_total`` figures and the CPU
+       note in ``doc/notes/``.
    * - 7
      - Plateaus of four samples leave 11% of the 16 ns regulator tail in
        the fit, and over ten capture seeds the trimmed step error is 0.20 to

@@ -380,7 +380,7 @@ def main():
     figures["enable_delay_ps"] = trimmed_delay * 1e12
     figures["network_delay_ps"] = results["trimmed"]["network_delay"] * 1e12
     for run, result in results.items():
-        figures[f"cpu_s_{run}"] = result["seconds"]
+        figures[f"wall_s_{run}"] = result["seconds"]
     probes = {run: result["probe"] for run, result in results.items()}
     if len(set(probes.values())) != 1:
         raise BenchError(f"the runs of one sample drew different mismatch: delvto of one device {probes}")

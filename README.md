@@ -20,8 +20,8 @@ fits from the output envelope.
 
 ## Results
 
-Figures from the CI run of commit 2cb0463 (`bash .ci/run` in a clean clone
-with an empty HOME, 2026-12-20, 8 cores, 62 minutes). Trimmed figures come
+Figures from the CI run of commit 068230c (`bash .ci/run` in a clean clone
+with an empty HOME, 2026-12-20, 8 cores, 51 minutes). Trimmed figures come
 first, with bypass in parentheses. "Extracted array" marks whole-circuit
 runs with the array as extracted and the receiver, tree and decoupling as
 schematics. The datasheet (`doc/datasheet.md`) has the same table with the
@@ -34,10 +34,10 @@ pins, registers, trim procedure and application circuit.
 | Supply power at full code | trimmed (bypass) | at most 30 mW | 14.6 (14.6) mW |  |  | extracted array |
 | Static INL, nine codes | trimmed (bypass) | at most 0.8 LSB | 0.26 (0.11) LSB | 0.32 (0.21) LSB | 0.22 (0.12) LSB | extracted array |
 | Static INL under mismatch | 5 samples at tt, trimmed (bypass) | at most 0.8 LSB | 0.25 to 0.27 (0.10 to 0.12) LSB |  |  | extracted array |
-| Step error, 16 to 63 | largest sample, trimmed (bypass) | at most 0.6 %FS | 0.172 (0.721) %FS | 0.168 (1.080) %FS | 0.242 (0.813) %FS | extracted array |
+| Step error, 16 to 63 | largest sample, trimmed (bypass) | at most 0.6 %FS | 0.173 (0.721) %FS | 0.168 (1.080) %FS | 0.242 (0.812) %FS | extracted array |
 | Step error cut | bypass over trimmed | at least 3 (stretch, tt) | 4.2 | 6.4 | 3.4 | extracted array |
 | Enable-to-LO phase | at the NAND inputs |  | 272 deg | 239 deg | 288 deg | extracted array |
-| AM second harmonic | 1 MHz AM, 80% depth, trimmed (bypass) | at most -36 dBc | -68.5 (-49.6) dBc | -57.1 (-53.2) dBc | -66.6 (-50.0) dBc | model |
+| AM second harmonic | 1 MHz AM, 80% depth, trimmed (bypass) | at most -36 dBc | -67.5 (-49.6) dBc | -57.7 (-53.2) dBc | -66.5 (-50.0) dBc | model |
 | Model against transistors | full-code envelope, trimmed | at most 3 % | 1.33 % | 1.84 % | 0.95 % | model, extracted array |
 | Full-code envelope at the load | model / transistors, trimmed |  | 0.6801 / 0.6711 V | 0.6311 / 0.6197 V | 0.7143 / 0.7076 V | model, extracted array |
 | Decoupling | C at 10 MHz, ESR | at least 270 pF at tt | 300.0 pF, 0.070 ohm | 300.2 pF, 0.066 ohm | 300.1 pF, 0.073 ohm | schematic |
@@ -48,14 +48,15 @@ pins, registers, trim procedure and application circuit.
 |---|---|---|---|
 | Mismatches against the bit-exact model (Icarus) | 0 | 0 | met |
 | Outputs unknown after reset (Icarus) | 0 | 0 | met |
-| Routing violations after the stock flow | 17,544 | 0 | missed, pending (router stopped after its first iteration) |
-| Worst slack at ss_100C_1v60, 5% derate | +0.312 ns (hold; setup +0.664) | at least 0 | met on an unclean route |
-| Worst slack at ff_n40C_1v95, 5% derate | +0.173 ns (hold; setup +3.541) | at least 0 | met on an unclean route |
+| Routing violations after the stock flow | 6,841 in CI (router stopped after its first iteration); none after the full route (run 8 of the flow note) | 0 | missed in CI, pending |
+| Worst slack at ss_100C_1v60, 5% derate | +0.312 ns (hold; setup +0.664) | at least 0 | met, the same on the capped and the full route |
+| Worst slack at ff_n40C_1v95, 5% derate | +0.173 ns (hold; setup +3.541) | at least 0 | met, the same on the capped and the full route |
 
 Every row of the specification is met except the routing violations of
-the logic's flow, which stand in `signoff/pending`: detailed routing does
-not converge, and the bench stops the router after its first iteration so
-that CI ends. The slack rows are read on that unclean route. The stretch
+the logic's flow, which stand in `signoff/pending`. The full route
+converges to no violation in nine iterations, but the flow then takes
+about 54 minutes on 4 cores, so the CI bench stops the router after its
+first iteration, and its slack is read on that capped route. The stretch
 row (step error cut at least 3 at tt) is met at every corner. Four planted
 faults are caught: the receiver's feedback on the wrong node
 (lorx_startup), a floating dummy top plate (LVS), the logic's full-scale
@@ -80,10 +81,11 @@ make top     # the whole circuit at typical: capture, trim, trimmed run, stiff r
 make test    # unit tests of the trim, model, measurements, logic bench, flow reports and plots
 ```
 
-`make top` takes about 45 minutes on two cores and exits non-zero while a
+`make top` takes about 35 minutes on two cores and exits non-zero while a
 row that it judges is missed. `bash .ci/run` runs the tests, extracts the
-array and runs `signoff run` on each configuration in `signoff/`, then
-prints `signoff/pending`. Other targets:
+array, starts the logic's flow in the background and runs `signoff run` on
+each configuration in `signoff/`, then prints `signoff/pending`. It took 51
+minutes on 8 cores. Other targets:
 
 | Target | What it runs |
 |---|---|

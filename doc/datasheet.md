@@ -61,8 +61,8 @@ the first edge after release.
 
 ## Electrical characteristics
 
-Figures from the CI run of commit 2cb0463 (`bash .ci/run` in a clean clone
-with an empty HOME, 8 cores, 2026-12-20). Trimmed figures come first, with
+Figures from the CI run of commit 068230c (`bash .ci/run` in a clean clone
+with an empty HOME, 8 cores, 2026-12-20, 51 minutes). Trimmed figures come first, with
 bypass in parentheses. "Extracted array" marks whole-circuit runs with the
 array as extracted (capacitance only) and the receiver, tree and decoupling
 as schematics; "model" marks the envelope model, with tables from block
@@ -76,10 +76,10 @@ runs at the same corner. Corners: tt (27 C, 1.8 V), slow (ss, -40 C,
 | Supply power at full code | trimmed (bypass) | at most 30 mW | 14.6 (14.6) mW |  |  | extracted array |
 | Static INL, nine codes | trimmed (bypass) | at most 0.8 LSB | 0.26 (0.11) LSB | 0.32 (0.21) LSB | 0.22 (0.12) LSB | extracted array |
 | Static INL under mismatch | 5 samples at tt, trimmed (bypass) | at most 0.8 LSB | 0.25 to 0.27 (0.10 to 0.12) LSB |  |  | extracted array |
-| Step error, 16 to 63 | largest sample, trimmed (bypass) | at most 0.6 %FS | 0.172 (0.721) %FS | 0.168 (1.080) %FS | 0.242 (0.813) %FS | extracted array |
+| Step error, 16 to 63 | largest sample, trimmed (bypass) | at most 0.6 %FS | 0.173 (0.721) %FS | 0.168 (1.080) %FS | 0.242 (0.812) %FS | extracted array |
 | Step error cut | bypass over trimmed | at least 3 (stretch, tt) | 4.2 | 6.4 | 3.4 | extracted array |
 | Enable-to-LO phase | at the NAND inputs |  | 272 deg | 239 deg | 288 deg | extracted array |
-| AM second harmonic | 1 MHz AM, 80% depth, trimmed (bypass) | at most -36 dBc | -68.5 (-49.6) dBc | -57.1 (-53.2) dBc | -66.6 (-50.0) dBc | model |
+| AM second harmonic | 1 MHz AM, 80% depth, trimmed (bypass) | at most -36 dBc | -67.5 (-49.6) dBc | -57.7 (-53.2) dBc | -66.5 (-50.0) dBc | model |
 | Model against transistors | full-code envelope, trimmed | at most 3 % | 1.33 % | 1.84 % | 0.95 % | model, extracted array |
 | Full-code envelope at the load | model / transistors, trimmed |  | 0.6801 / 0.6711 V | 0.6311 / 0.6197 V | 0.7143 / 0.7076 V | model, extracted array |
 | Decoupling | C at 10 MHz, ESR | at least 270 pF at tt | 300.0 pF, 0.070 ohm | 300.2 pF, 0.066 ohm | 300.1 pF, 0.073 ohm | schematic |
@@ -99,13 +99,17 @@ and ff_n40C_1v95 with 5% derate against clk_code at 8.743 ns.
 | Cells, area | 14,947 cells, 127,530 um2 | |
 | Worst slack at ss_100C_1v60 | +0.312 ns (hold; setup +0.664 ns) | at least 0 |
 | Worst slack at ff_n40C_1v95 | +0.173 ns (hold; setup +3.541 ns) | at least 0 |
-| Routing violations | 17,544 | 0 |
-| Flow run time in CI | 38.8 minutes on 4 cores beside the analog benches | |
+| Routing violations, router stopped after its first iteration (CI) | 6,841 (6,831 DRC, 10 antenna nets) | 0 |
+| Routing violations, full route (run 8 of the flow note) | 0 | 0 |
+| Flow run time in CI, capped route | 35.8 minutes on 4 cores beside the analog benches | |
+| Flow run time, full route (run 8) | about 54 minutes on 4 cores | |
 
-Detailed routing does not converge yet, so the flow bench stops the router
-after its first iteration and the slack is read on a route that still holds
-violations (mostly met1 shorts and spacing). The routed layout is not a
-release view.
+The full route converges to no violation in nine iterations, and its
+slack is the same as the capped route's to the digits printed. It takes
+too long for CI beside the whole-circuit runs, so the flow bench stops the
+router after its first iteration and reads the slack on that route, whose
+violations are mostly met1 shorts and spacing. The routed layout is not a
+release view until the full route runs in CI.
 
 ## Trim
 

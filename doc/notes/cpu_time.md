@@ -149,6 +149,34 @@ a850bf7, although the flow's four threads and the model benches shared the
 cores with them. The run is over the 60 minutes allowed because the flow
 bench did not start with the top runs, as its place in the configuration
 was meant to make it, and the faults waited for it. Next: a shorter flow
-bench (its detailed routing does not converge, which is the pending row),
+bench (its detailed routing had not been seen to converge, the pending row),
 and fewer tokens for the configuration, so that the flow's threads do not
 slow the whole-circuit runs.
+
+The CI run of commit 068230c (clean clone, empty HOME, 8 cores) took 51
+minutes, with the shorter staircase, the flow built in the background from
+the start, and the capped route without the antenna reroutes:
+
+| Stage | Wall time |
+|---|---|
+| Tests and extraction | 1 minute |
+| Flow build (4 cores), from the start of CI | 35.8 minutes |
+| Top bench, eight runs side by side, from the start of sign-off | 44.3 minutes |
+| Planted faults, run after every bench had ended | 5.8 minutes |
+
+| Run | Simulated | Seconds | Seconds per ns |
+|---|---|---|---|
+| capture | 876 ns | 1712 to 1819 | 2.0 to 2.1 |
+| stiff reference | 211 ns | 585 to 597 | 2.8 |
+| trimmed, corners | 614 ns | 849 to 870 | 1.4 |
+| trimmed, mismatch samples | 456 ns | 652 to 689 | 1.4 to 1.5 |
+
+The captures ran beside the flow's four threads, the references and the
+model runs, about nineteen busy threads on eight cores, and took longer
+per ns than in the run of 2cb0463; the trimmed runs, which ran after the
+flow had ended, took less. The seconds in these tables, and in the tables
+above, are the wall time of each ngspice process, which the top bench
+printed as cpu_s_capture and the like and now prints as wall_s_capture;
+cpu_s_total is the CPU time of all its runs. The aim of 30 minutes is not
+reached: the eight whole-circuit chains alone take about 44 minutes on
+eight cores.

@@ -49,7 +49,7 @@ routed figures.
 | 2 | products registered (one tap a cycle), tables loaded from a carry-save product | stock adder map | setup -1.77 ns after CTS (scale register), stopped |
 | 3 | as run 2 | no adder map | 13,471 instances after floorplan. Setup -1.00 ns after CTS and -1.18 ns in the global-route repair, 18.5 minutes in, stopped |
 | 4 | operands, coefficients and reference registered, current tap looked up ahead of the code register | no adder map | 14,122 instances. Setup -0.52 ns after CTS, now in stage 2 (Booth digit register to cell_en), stopped |
-| 5 | Booth rows and their first tree level at the end of stage 1, current tap reduced to two rows ahead of the code register | no adder map | setup closes to -0.009 ns before detailed route, which does not converge (see the results) |
+| 5 | Booth rows and their first tree level at the end of stage 1, current tap reduced to two rows ahead of the code register | no adder map | setup closes to -0.009 ns before detailed route, which had not converged when it was stopped (see the results) |
 | 6 | as run 5 | 30% utilization, met1 held back in global routing | detailed route still slow, stopped in its second iteration (see the results) |
 | 7 | as run 5 | as run 6 with cell padding | see the results |
 
@@ -213,22 +213,30 @@ setting. It was stopped there.
 ## The bench as CI runs it
 
 CI runs run 6's floorplan with the detailed router stopped after its first
-iteration, because no setting tried here lets it converge within CI's time.
-`signoff sim signoff/hulda.toml flow --corner tt` on commit cfe127f (6
-cores, nothing else on the machine) printed:
+iteration, since the full route of run 8 does not fit in CI's time. With
+the cap, the flow's antenna repair is skipped (SKIP_ANTENNA_REPAIR_POST_DRT),
+because each reroute after it is a single iteration as well: on commit
+cfe127f it took the 6,831 violations of the first iteration to 12,457,
+17,932 and finally 17,544, and added about 8 minutes.
+
+The build is the make target flow-build, which reruns flow/run.sh only when
+the RTL or a file of flow/ is newer than the stamp of the last complete
+build with the same ROUTE_ITERATIONS. .ci/run starts it in the background
+before the tests, and the bench (flow/bench.sh) takes the same lock and
+make target, so it waits for that build and reads it. signoff starts the
+benches in the order of the rows, which put the flow behind the eight top
+runs and the model runs in the CI run of 2cb0463.
+
+The CI run of commit 068230c printed:
 
 | Figure | Value |
 |---|---|
-| violations | 17,544 (router's DRC report), no antenna net |
+| violations | 6,841 (6,831 in the router's DRC report, 10 antenna nets) |
 | slack_slow_ns | +0.312 (hold; setup +0.664) |
 | slack_fast_ns | +0.173 (hold; setup +3.541) |
 | cells, area | 14,947 cells, 127,530 um2 |
-| runtime | 22.7 minutes |
+| runtime | 35.8 minutes on 4 cores, beside the whole-circuit runs |
 
-The first iteration left 6,831 violations after 3.2 minutes, as in run 6.
-The flow's antenna repair then reroutes the repaired nets, and with the cap
-each reroute is a single iteration as well, which left 12,457, 17,932 and
-finally 17,544 violations. The slack is extracted from that route, whose
-shorts and spacing faults OpenRCX reads as they are, so the two slack rows
-are met only on an unclean layout. flow_violations stays in the pending
-list.
+The slack is extracted from the capped route, whose shorts and spacing
+faults OpenRCX reads as they are, and it equals the full route's of run 8.
+flow_violations stays in the pending list.
