@@ -180,3 +180,8 @@ printed as cpu_s_capture and the like and now prints as wall_s_capture;
 cpu_s_total is the CPU time of all its runs. The aim of 30 minutes is not
 reached: the eight whole-circuit chains alone take about 44 minutes on
 eight cores.
+
+A second CI run, on commit 4ea6806 (the same design with the top bench's
+seconds renamed), took 49 minutes with the same figures: the flow build
+35.9 minutes, the captures 1759 to 1895 seconds and the trimmed runs 527
+to 719 seconds of wall time.
