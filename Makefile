@@ -56,11 +56,11 @@ lorx: extract
 # LOGIC FLOW
 # The stock OpenROAD flow of the logic, as the flow bench runs it. CI stops
 # detailed routing after its first iteration; ROUTE_ITERATIONS=64 gives the
-# router its own limit. flow-build reruns the flow only when the RTL or a
-# file of flow/ is newer than the last complete build with the same limit,
-# whose last step writes its stamp.
+# router its own limit. flow-build reruns the flow only when the RTL or one
+# of the flow's own files is newer than the last complete build with the
+# same limit, whose last step writes its stamp.
 ROUTE_ITERATIONS ?= 0
-FLOW_SOURCES := rtl/hulda_logic.sv $(filter-out flow/bench.sh,$(wildcard flow/*))
+FLOW_SOURCES := rtl/hulda_logic.sv $(addprefix flow/,config.mk fastroute.tcl hulda_logic.sdc report.tcl run.sh)
 FLOW_DONE := build/flow/done.$(ROUTE_ITERATIONS)
 $(FLOW_DONE): $(FLOW_SOURCES)
 	ROUTE_ITERATIONS=$(ROUTE_ITERATIONS) flow/run.sh
