@@ -220,8 +220,8 @@ cfe127f it took the 6,831 violations of the first iteration to 12,457,
 17,932 and finally 17,544, and added about 8 minutes.
 
 The build is the make target flow-build, which reruns flow/run.sh only when
-the RTL or one of the flow's own files in flow/ is newer than the stamp of the last complete
-build with the same ROUTE_ITERATIONS. .ci/run starts it in the background
+the RTL or one of the flow's own files in flow/ is newer than the stamp of
+the last complete build with the same ROUTE_ITERATIONS. .ci/run starts it in the background
 before the tests, and the bench (flow/bench.sh) takes the same lock and
 make target, so it waits for that build and reads it. signoff starts the
 benches in the order of the rows, which put the flow behind the eight top
