@@ -71,13 +71,14 @@ flow:
 	flow/bench.sh
 
 # LOGIC TIMING
-# A pre-layout synthesis and OpenSTA run of hulda_logic at ss_100C_1v60.
+# A pre-layout synthesis and OpenSTA run of hulda_logic at ss_100C_1v60 and
+# ss_n40C_1v60.
 timing:
 	mkdir -p build/timing
 	ln -sfn $(LIBERTY_SLOW) build/timing/corner.lib
 	TMPDIR=/tmp yosys -q -l build/timing/yosys.log flow/timing.ys
 	openroad -exit -no_init flow/timing.tcl > build/timing/timing.log 2>&1
-	grep -E '^(stage|past|code|products|coefficients|tables|worst)' build/timing/timing.log
+	grep -E '^(stage|scale|past|code|coefficients|refresh|worst)' build/timing/timing.log
 
 # LAYOUT
 # The array's GDS, drawn with the klayout module of $(PYTHON_EXE).

@@ -6,12 +6,14 @@ set_timing_derate -late 1.05
 # INPUTS
 # Every input comes from a flip-flop on clk_code outside the block, with a
 # quarter period for its clock-to-output delay and route. The trim pins
-# keep these timed paths and no false path, because their products are
-# multiplied into registers on the first edges after reset release.
+# keep these timed paths and no false path, because they are launched on
+# clk_code and may change at any edge. rst_n reaches only the reset
+# synchroniser, whose second stage times the release.
 set inputs [all_inputs -no_clocks]
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X $inputs
 set_input_delay -clock clk_code -max 2.2 $inputs
 set_input_delay -clock clk_code -min 0.2 $inputs
+set_false_path -from [get_ports rst_n]
 
 # OUTPUTS
 # The enables drive a buffer at the array, about 10 fF with the route, and

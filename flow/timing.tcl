@@ -2,7 +2,10 @@ set cell_library $::env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
 
 read_lef $cell_library/techlef/sky130_fd_sc_hd__nom.tlef
 read_lef $cell_library/lef/sky130_fd_sc_hd.lef
-read_liberty $cell_library/lib/sky130_fd_sc_hd__ss_100C_1v60.lib
+# The hd cells are slower cold than hot at 1.6 V, so setup is timed at both.
+define_corners hot cold
+read_liberty -corner hot $cell_library/lib/sky130_fd_sc_hd__ss_100C_1v60.lib
+read_liberty -corner cold $cell_library/lib/sky130_fd_sc_hd__ss_n40C_1v60.lib
 read_verilog build/timing/hulda_logic.v
 link_design hulda_logic
 
@@ -17,11 +20,13 @@ set_timing_derate -late 1.05
 # maximum leaves a quarter period for its clock-to-output delay and route,
 # and the minimum is below the clock-to-output delay of any sky130_fd_sc_hd
 # flip-flop, so hold is checked with margin. The trim pins are timed too,
-# because their products are multiplied into registers after reset release.
+# because they are launched on clk_code and may change at any edge. rst_n
+# reaches only the reset synchroniser, whose second stage times the release.
 set data_inputs [all_inputs -no_clocks]
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X $data_inputs
 set_input_delay -clock clk_code -max 2.2 $data_inputs
 set_input_delay -clock clk_code -min 0.2 $data_inputs
+set_false_path -from [get_ports rst_n]
 
 # OUTPUTS
 # The enables drive a buffer at the array, about 10 fF with the route. The
@@ -47,7 +52,8 @@ repair_design
 repair_timing -setup -setup_margin 1.043
 
 # REPORTS
-report_checks -path_delay max -fields {slew capacitance fanout} -digits 3
+report_checks -path_delay max -corner hot -fields {slew capacitance fanout} -digits 3
+report_checks -path_delay max -corner cold -fields {slew capacitance fanout} -digits 3
 report_checks -path_delay min -fields {slew capacitance fanout} -digits 3
 report_check_types -max_slew -max_capacitance -max_fanout -violators -digits 3
 report_tns -digits 3
@@ -56,12 +62,12 @@ report_tns -digits 3
 # the registers drive.
 proc register_stage {net} {
     if {[regexp {^(cell_en|half_en|quarter_en)} $net]} { return "stage 2 (enables)" }
-    if {[regexp {^(scale|code_scale|digit_)} $net]} { return "stage 1 (scale)" }
-    if {[regexp {^(code_now|high_select|low_select)} $net]} { return "code register" }
-    if {[regexp {^(load_|linear_adder|square_adder)} $net]} { return "products" }
-    if {[regexp {(multiple|power)\.} $net]} { return "coefficients" }
-    if {[regexp {table} $net]} { return "tables" }
-    return "past taps"
+    if {[regexp {^(level_|code_level|bypass_level)} $net]} { return "stage 1 (level sum)" }
+    if {[regexp {^scale} $net]} { return "scale" }
+    if {[regexp {^tap} $net]} { return "past taps" }
+    if {[regexp {^(code_|bypass_now)} $net]} { return "code register" }
+    if {[regexp {^(linear|square)} $net]} { return "coefficients" }
+    return "refresh and reset"
 }
 
 set stage_slack [dict create]
@@ -77,6 +83,7 @@ dict for {stage slack} $stage_slack {
     puts [format "%-18s worst setup slack %.3f ns" $stage $slack]
 }
 
-puts [format "worst setup slack %.3f ns" [sta::worst_slack -max]]
+puts [format "worst setup slack %.3f ns at ss_100C_1v60" [sta::worst_slack -max -corner hot]]
+puts [format "worst setup slack %.3f ns at ss_n40C_1v60" [sta::worst_slack -max -corner cold]]
 puts [format "worst hold slack %.3f ns" [sta::worst_slack -min]]
 write_verilog build/timing/hulda_logic_sized.v

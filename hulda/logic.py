@@ -1,3 +1,4 @@
+import math
 import os
 import random
 import re
@@ -17,13 +18,11 @@ RTL_SOURCES = (ROOT / "rtl" / "hulda_logic.sv",)
 CHECK_BENCH = ROOT / "tb" / "hulda_logic_check.sv"
 RESET_BENCH = ROOT / "tb" / "hulda_logic_reset.sv"
 
-# STIMULUS CONTRACT
-# The register pins change only while rst_n is low, and the code stays 0 for
-# SETTLE_EDGES edges after release, while the RTL forms the pin products.
-# The reset is asynchronous, and the bench holds it for RESET_EDGES
-# edges of a running clk_code. In bypass the outputs do not depend on the
-# products, so a bypass run (the top bench's stiff reference) may play codes
-# from the first edge.
+# RESETS
+# The reset is asynchronous, and the bench holds it for RESET_EDGES edges of
+# a running clk_code. Codes follow the release at once. The top and model
+# benches still open each trimmed run with SETTLE_EDGES codes of 0, so that
+# every coefficient is refreshed before the first nonzero code.
 RESET_EDGES = 16
 SETTLE_EDGES = 8
 
@@ -32,15 +31,18 @@ SEED = 7
 STREAM_CODES = 260
 STREAM_RESETS = 2                # resets in the middle of each random stream
 PIN_FIELDS = 8                   # bypass g1 g2 h0 h1 h2 h3 dref, after rst_n and code
+RETRIM_EDGES = (9, 10, 11, 12)   # a pin change at each refresh-pointer phase
+RETRIM_CODES = 40
 
 # RESET TEST
 UNKNOWN_EDGES = 4                # edges in reset before the pins and code are driven
-RUN_EDGES = 96
+TRIM_EDGE = 10                   # edge after release at which a late trim is written
+RUN_EDGES = 104
 RESET_SEEDS = (11, 12, 13)
 
 COMPILE_SECONDS = 120
 RUN_SECONDS = 300
-LISTED = 20                      # contract errors printed
+LISTED = 20                      # mismatches printed
 
 
 class BenchError(RuntimeError):
@@ -50,9 +52,12 @@ class BenchError(RuntimeError):
 @dataclass
 class Segment:
     label: str
-    regs: Registers
     codes: list
+    pins: list
     resets: list
+
+
+ZERO_PINS = Registers(bypass=0, g1=0, g2=0, h=(0, 0, 0, 0), dref=0)
 
 
 # REGISTER SETS
@@ -73,13 +78,16 @@ def trimmed_registers(g1, g2, h):
     return Registers(bypass=0, g1=g1, g2=g2, h=h, dref=dref)
 
 
+TRIMMED = trimmed_registers(920, -260, (640, 470, 310, 160))
+
+
 def register_sets(rng):
     sets = [(f"random {index}", random_registers(rng)) for index in range(6)]
     sets += [
         ("random bypass", random_registers(rng, bypass=1)),
-        ("trimmed", trimmed_registers(920, -260, (640, 470, 310, 160))),
+        ("trimmed", TRIMMED),
         ("trimmed strong", trimmed_registers(1023, 0, (2047, 1500, 900, 300))),
-        ("zero pins", Registers(bypass=0, g1=0, g2=0, h=(0, 0, 0, 0), dref=0)),
+        ("zero pins", ZERO_PINS),
         ("alternating taps", Registers(bypass=0, g1=-2048, g2=2047, h=(2047, -2048, 2047, -2048), dref=512)),
         ("alternating taps reversed", Registers(bypass=0, g1=2047, g2=-2048, h=(-2048, 2047, -2048, 2047), dref=1)),
         ("limits bypass", Registers(bypass=1, g1=-2048, g2=-2048, h=(2047,) * 4, dref=1023)),
@@ -110,65 +118,120 @@ def code_stream(rng, length):
     return codes[:length]
 
 
-def segment(label, regs, parts, rng):
-    """Each part of the codes follows its own reset, the first one included."""
-    codes, resets = [], []
-    for part in parts:
-        codes += [rng.randrange(64) for _ in range(RESET_EDGES)] + [0] * SETTLE_EDGES + list(part)
-        resets += [True] * RESET_EDGES + [False] * (SETTLE_EDGES + len(part))
-    return Segment(label, regs, codes, resets)
+class SegmentWriter:
+    """Rows of one segment: each part follows its own reset, the first one included."""
+
+    def __init__(self, label, rng, pins=ZERO_PINS):
+        self.label, self.rng, self.pins = label, rng, pins
+        self.codes, self.row_pins, self.resets = [], [], []
+
+    def reset(self, edges=RESET_EDGES):
+        self.codes += [self.rng.randrange(64) for _ in range(edges)]
+        self.row_pins += [self.pins] * edges
+        self.resets += [True] * edges
+
+    def play(self, codes, pins=None):
+        if pins is not None:
+            self.pins = pins
+        self.codes += list(codes)
+        self.row_pins += [self.pins] * len(codes)
+        self.resets += [False] * len(codes)
+
+    def segment(self):
+        return Segment(self.label, self.codes, self.row_pins, self.resets)
 
 
 def stream_segment(label, regs, rng):
+    """Pins written during reset, codes from the first edge, resets in the stream."""
     codes = code_stream(rng, STREAM_CODES)
     cuts = sorted(rng.sample(range(STREAM_CODES // 4, STREAM_CODES), STREAM_RESETS))
-    parts = [codes[start:end] for start, end in zip([0] + cuts, cuts + [STREAM_CODES])]
-    return segment(label, regs, parts, rng)
+    writer = SegmentWriter(label, rng, regs)
+    for start, end in zip([0] + cuts, cuts + [STREAM_CODES]):
+        writer.reset()
+        writer.play(codes[start:end])
+    return writer.segment()
 
 
-# CLAMP LIMITS
-# The scale 1 - dref + d is placed on both sides of the scale at which y
-# first exceeds 4n and of the scale at which y first turns negative, for
-# every code that some register set can reach there. The history before
-# the code is 63, 63, 63.
+# INTEGRATION ORDER
+# An SoC holds the pins at 0 through reset and writes the trim after
+# release while codes already stream, retrims at any edge and toggles the
+# bypass in the middle of a stream.
 
-def unclamped_level(code, excess):
-    return (4 * code * (predistorter.UNITY + excess) + 32768) >> 16
-
-
-def clamp_targets(code):
-    over = next(e for e in range(-1, 70000) if unclamped_level(code, e) > 4 * code)
-    under = next(e for e in range(0, -140000, -1) if unclamped_level(code, e) < 0)
-    return (over - 1, over, under, under + 1)
+def late_trim_segment(label, regs, rng, write_edge):
+    writer = SegmentWriter(label, rng)
+    writer.reset()
+    stream = code_stream(rng, STREAM_CODES)
+    writer.play(stream[:write_edge])
+    writer.play(stream[write_edge:], regs)
+    return writer.segment()
 
 
-def registers_for_excess(code, excess):
-    """Registers with d - 16 dref equal to excess for this code, or None."""
-    h0 = np.arange(-2048, 2048, dtype=np.int64)
-    for g1, g2, past in ((2047, 0, 0), (2047, 0, 1024), (2047, 0, 2047), (-2048, -2048, 2047)):
-        linear = (h0 * g1) >> 9
-        square = (h0 * g2) >> 9
-        history = Registers(bypass=0, g1=g1, g2=g2, h=(0, past, past, past), dref=0)
-        ac, bc = predistorter.tap_coefficients(history)
-        past_sum = sum(64 * ac[m] * 63 + bc[m] * 63 * 63 for m in (1, 2, 3))
-        droop = (64 * linear * code + square * code * code + past_sum) >> 12
-        dref = droop - excess
-        found = np.flatnonzero((dref % 16 == 0) & (dref >= 0) & (dref <= 16 * 1023))
-        if found.size:
-            index = found[0]
-            return Registers(bypass=0, g1=g1, g2=g2, h=(int(h0[index]), past, past, past),
-                             dref=int(dref[index]) // 16)
-    return None
+def retrim_segments(rng):
+    found = []
+    first, second = TRIMMED, trimmed_registers(1023, 0, (2047, 1500, 900, 300))
+    for edge in RETRIM_EDGES:
+        writer = SegmentWriter(f"retrim at edge {edge}", rng, first)
+        writer.reset()
+        writer.play([rng.randrange(64) for _ in range(edge)])
+        writer.play([rng.randrange(64) for _ in range(RETRIM_CODES)], second)
+        writer.play([63] * 12 + [16] * 12)
+        found.append(writer.segment())
+    return found
 
 
-def clamp_cases():
+def bypass_toggle_segment(rng):
+    writer = SegmentWriter("bypass toggled", rng, TRIMMED)
+    writer.reset()
+    bypass = Registers(bypass=1, g1=TRIMMED.g1, g2=TRIMMED.g2, h=TRIMMED.h, dref=TRIMMED.dref)
+    for pins in (TRIMMED, bypass, TRIMMED, bypass, TRIMMED):
+        writer.play(code_stream(rng, 30), pins)
+    return writer.segment()
+
+
+def changing_pins_segment(rng):
+    """Pins redrawn at random edges, sometimes on consecutive edges."""
+    writer = SegmentWriter("pins changing", rng)
+    writer.reset()
+    for _ in range(60):
+        pins = random_registers(rng, bypass=int(rng.random() < 0.15))
+        writer.play([rng.randrange(64) for _ in range(rng.choice((1, 2, 5, 9)))], pins)
+    return writer.segment()
+
+
+# LIMITS
+# The unclamped level y of a settled code is placed on both sides of 4n and
+# of 0, which the full-range pins reach, and the scale is driven to its ends.
+
+def settled_unclamped(code, regs):
+    return math.floor(predistorter.settled_level(code, regs) + 0.5)
+
+
+def limit_cases():
     cases = []
     for code in range(1, 64):
-        for excess in clamp_targets(code):
-            regs = registers_for_excess(code, excess)
-            if regs is not None:
-                cases.append((regs, code, excess))
+        wanted = {4 * code: None, 4 * code + 1: None, 0: None, -1: None}
+        for g1, g2, tap in ((2047, 2047, 2047), (2047, -2048, 2047), (-2048, -2048, 2047),
+                            (-2048, 2047, 2047), (2047, 2047, -2048), (2047, -2048, -2048)):
+            for dref in range(0, 1024, 3):
+                for h0 in (tap, 0, -tap // 2):
+                    regs = Registers(bypass=0, g1=g1, g2=g2, h=(h0, tap, tap, tap), dref=dref)
+                    level = settled_unclamped(code, regs)
+                    if level in wanted and wanted[level] is None:
+                        wanted[level] = regs
+            if all(found is not None for found in wanted.values()):
+                break
+        cases += [(regs, code, level) for level, regs in wanted.items() if regs is not None]
     return cases
+
+
+def limit_segments(rng):
+    found = []
+    for regs, code, level in limit_cases():
+        writer = SegmentWriter(f"limit code {code} y {level}", rng, regs)
+        writer.reset()
+        writer.play([0] * SETTLE_EDGES + [code] * 6 + [0, 0])
+        found.append(writer.segment())
+    return found
 
 
 # VECTOR FILE
@@ -176,8 +239,11 @@ def clamp_cases():
 def segments(seed=SEED):
     rng = random.Random(seed)
     found = [stream_segment(label, regs, rng) for label, regs in register_sets(rng)]
-    for regs, code, excess in clamp_cases():
-        found.append(segment(f"clamp code {code} excess {excess}", regs, [[63, 63, 63, code, 0, 0]], rng))
+    found += [late_trim_segment(f"trim written at edge {edge}", TRIMMED, rng, edge) for edge in (1, 10, 37)]
+    found += retrim_segments(rng)
+    found.append(bypass_toggle_segment(rng))
+    found.append(changing_pins_segment(rng))
+    found += limit_segments(rng)
     return found
 
 
@@ -186,53 +252,20 @@ def pin_values(regs):
 
 
 def vector_lines(found):
-    """Lines for the check bench, and the segment, row and code behind each output.
-
-    The first row of a segment is in reset and keeps the pins of the one
-    before, so that the pins change with rst_n already low.
-    """
+    """Lines for the check bench, and the segment, row and code behind each output."""
     lines, origins = [], []
-    previous = (0,) * PIN_FIELDS
     for part in found:
         if not part.resets[0]:
             raise BenchError(f"segment '{part.label}' does not start in reset")
-        levels = predistorter.run(part.codes, part.regs, part.resets)
-        pins = pin_values(part.regs)
-        for row, (code, reset, level) in enumerate(zip(part.codes, part.resets, levels)):
+        levels = predistorter.run(part.codes, part.pins, part.resets)
+        for row, (code, pins, reset, level) in enumerate(zip(part.codes, part.pins, part.resets, levels)):
             cells, half, quarter = predistorter.enables(level)
-            fields = (0 if reset else 1, code, *(previous if row == 0 else pins), cells, half, quarter)
+            fields = (0 if reset else 1, code, *pin_values(pins), cells, half, quarter)
             lines.append(" ".join(f"{value:x}" for value in fields))
             source = row - predistorter.LATENCY
-            in_reset = source < 0 or any(part.resets[source:row + 1])
+            in_reset = source < 0 or any(part.resets[max(0, source - predistorter.SYNCHRONISER_STAGES):row + 1])
             origins.append((part.label, row, None if in_reset else part.codes[source]))
-        previous = pins
     return lines, origins
-
-
-def contract_errors(lines):
-    # The testbench starts in reset with every pin at 0.
-    errors = []
-    previous_reset, previous_pins = True, (0,) * PIN_FIELDS
-    low_edges, high_edges = 0, None
-    for number, line in enumerate(lines, start=1):
-        fields = [int(field, 16) for field in line.split()]
-        reset, code, pins = fields[0] == 0, fields[1], tuple(fields[2:2 + PIN_FIELDS])
-        if pins != previous_pins and not (reset and previous_reset):
-            errors.append(f"line {number}: the register pins change with rst_n high")
-        if reset:
-            low_edges += 1
-            high_edges = None
-        else:
-            if high_edges is None:
-                if low_edges < RESET_EDGES:
-                    errors.append(f"line {number}: rst_n rises after {low_edges} edges low")
-                high_edges = 0
-            high_edges += 1
-            low_edges = 0
-            if high_edges <= SETTLE_EDGES and code != 0:
-                errors.append(f"line {number}: code {code} at edge {high_edges} after release")
-        previous_reset, previous_pins = reset, pins
-    return errors
 
 
 # ICARUS
@@ -327,18 +360,19 @@ def check_counts(output, cycles):
 # RESET TEST
 
 def expected_reset_checks(reset_edges=RESET_EDGES):
-    return 1 + reset_edges + SETTLE_EDGES + RUN_EDGES
+    return 1 + reset_edges + RUN_EDGES
 
 
-def run_reset(folder, regs, seed, sources=RTL_SOURCES, reset_edges=RESET_EDGES):
+def run_reset(folder, regs, seed, sources=RTL_SOURCES, reset_edges=RESET_EDGES, trim_edge=0):
+    """trim_edge 0 drives the pins in reset, and N holds them at 0 until edge N after release."""
     folder = Path(folder)
-    name = f"{seed}_{reset_edges}"
+    name = f"{seed}_{reset_edges}_{trim_edge}"
     trim = folder / f"reset_trim_{name}.hex"
     predistorter.write_register_file(trim, regs)
     image = compile_bench(folder, f"hulda_logic_reset_{name}", RESET_BENCH, sources)
     unknown_edges = UNKNOWN_EDGES if reset_edges else 0
     output = simulate(folder, image, [
-        f"+trim={trim}", f"+reset_edges={reset_edges}", f"+settle_edges={SETTLE_EDGES}",
+        f"+trim={trim}", f"+reset_edges={reset_edges}", f"+trim_edge={trim_edge}",
         f"+unknown_edges={unknown_edges}", f"+run_edges={RUN_EDGES}", f"+seed={seed}",
     ])
     listed = [line for line in output.splitlines() if line.startswith("unknown output")]
@@ -356,7 +390,7 @@ def reset_counts(output, reset_edges=RESET_EDGES):
 
 def reset_sets():
     return [
-        ("trimmed", trimmed_registers(920, -260, (640, 470, 310, 160))),
+        ("trimmed", TRIMMED),
         ("limits", Registers(bypass=0, g1=-2048, g2=2047, h=(2047, -2048, 2047, -2048), dref=1023)),
         ("bypass", Registers(bypass=1, g1=2047, g2=2047, h=(2047,) * 4, dref=0)),
     ]
@@ -373,12 +407,9 @@ def main():
     try:
         found = segments()
         lines, origins = vector_lines(found)
-        errors = contract_errors(lines)
-        if errors:
-            raise BenchError("the vectors break the stimulus contract:\n" + "\n".join(errors[:LISTED]))
         resets = sum(1 for part in found for row in range(1, len(part.resets))
                      if part.resets[row] and not part.resets[row - 1])
-        print(f"# {len(lines)} cycles, {len(found)} register sets, {resets} resets in the middle of a stream")
+        print(f"# {len(lines)} cycles, {len(found)} segments, {resets} resets in the middle of a stream")
         counts, listed = run_check(folder, lines, origins)
         for text in listed:
             print(f"# {text}")
@@ -392,13 +423,15 @@ def main():
     try:
         total = 0
         # The whole-circuit bench releases rst_n with no clk_code edge in
-        # reset, which leaves the registers without reset unknown until the
-        # logic loads them, so both kinds of reset are run.
-        for reset_edges in (RESET_EDGES, 0):
+        # reset, which leaves the registers without reset unknown until they
+        # load, and an SoC writes the trim after release, so each kind runs.
+        kinds = ((RESET_EDGES, 0), (0, 0), (RESET_EDGES, TRIM_EDGE))
+        for reset_edges, trim_edge in kinds:
             for (label, regs), seed in zip(reset_sets(), RESET_SEEDS):
-                counts, listed = run_reset(folder, regs, seed, reset_edges=reset_edges)
-                print(f"# reset test, {label} pins, {reset_edges} edges in reset: {counts['reset_checks']} checks, "
-                      f"{counts['unknown_outputs']} with an unknown output")
+                counts, listed = run_reset(folder, regs, seed, reset_edges=reset_edges, trim_edge=trim_edge)
+                when = f"written at edge {trim_edge} after release" if trim_edge else "driven in reset"
+                print(f"# reset test, {label} pins {when}, {reset_edges} edges in reset: "
+                      f"{counts['reset_checks']} checks, {counts['unknown_outputs']} with an unknown output")
                 for text in listed:
                     print(f"# {text}")
                 total += counts["unknown_outputs"]

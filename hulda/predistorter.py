@@ -16,9 +16,20 @@ DREF_BITS = 10
 # Fixed-point scaling
 PRODUCT_SHIFT = 9      # h g to units of 2^-16
 DROOP_SHIFT = 12       # 2^-28 to 2^-16
-UNITY = 1 << 16        # 1.0 in units of 2^-16
-DREF_WEIGHT = 16       # dref LSB 2^-12 in units of 2^-16
-ROUND_SHIFT = 16
+REFERENCE = 1 << 28    # 1.0 in units of 2^-28
+DREF_SHIFT = 16        # dref LSB 2^-12 in units of 2^-28
+SCALE_SHIFT = 14       # S from 2^-28 to 2^-14
+SCALE_TOTAL_BITS = 29  # 1 - dref + the past taps lies in 0 .. 2^29
+SCALE_WEIGHT = 256     # 4 n S in units of 2^-20 of a quarter LSB
+CUBE_SHIFT = 6         # n^3 table entries are floor(n^3 / 64)
+LEVEL_SHIFT = 20       # Y to quarter LSB
+LEVEL_BITS = 30
+SYNCHRONISER_STAGES = 2
+# A pin change sampled at edge e reaches every enable by edge e + 9: up to
+# three edges until the pointer reaches its tap, the operand and the
+# coefficient register, then tap 3's way through the chain, the scale and
+# the two stages.
+PIN_EDGES = 9
 
 
 class RegisterFileError(ValueError):
@@ -75,48 +86,86 @@ class Registers:
 # DROOP ESTIMATE
 # d[k] = sum over m of h_m g(n[k-m]) with g(n) = g1 n/64 + g2 (n/64)^2, the
 # Hammerstein form of "A Circuit-Inspired Digital Predistortion of Supply
-# Network Effects for Capacitive RF-DACs" (Section III-C). Python's >> is a
-# floor, as is the arithmetic shift in the RTL.
+# Network Effects for Capacitive RF-DACs" (Section III-C), evaluated as
+# sum over m of T_m(n) = 64 A_m n + B_m n^2 with A_m = h_m g1 and
+# B_m = h_m g2 cut to units of 2^-16. T is in units of 2^-28. Python's >> is
+# a floor, as is the arithmetic shift in the RTL.
+
+def coefficient_pair(tap, g1, g2):
+    return (tap * g1) >> PRODUCT_SHIFT, (tap * g2) >> PRODUCT_SHIFT
+
 
 def tap_coefficients(regs):
-    ac = [(h * regs.g1) >> PRODUCT_SHIFT for h in regs.h]
-    bc = [(h * regs.g2) >> PRODUCT_SHIFT for h in regs.h]
-    return ac, bc
+    pairs = [coefficient_pair(h, regs.g1, regs.g2) for h in regs.h]
+    return [a for a, _ in pairs], [b for _, b in pairs]
 
 
-def _tap_term(ac, bc, n):
-    return 64 * ac * n + bc * n * n
+def tap_term(a, b, n):
+    return 64 * a * n + b * n * n
 
 
 def droop(history, regs):
+    """d in units of 2^-16 for the codes n[k], n[k-1], n[k-2], n[k-3]."""
     history = tuple(history)
     if len(history) != TAPS:
         raise ValueError(f"history has {len(history)} codes, not {TAPS}")
-    ac, bc = tap_coefficients(regs)
-    total = sum(_tap_term(ac[m], bc[m], _check_code(n)) for m, n in enumerate(history))
+    a, b = tap_coefficients(regs)
+    total = sum(tap_term(a[m], b[m], _check_code(n)) for m, n in enumerate(history))
     return total >> DROOP_SHIFT
 
 
 def max_droop(regs):
-    ac, bc = tap_coefficients(regs)
-    total = sum(max(_tap_term(ac[m], bc[m], n) for n in range(CODE_MAX + 1)) for m in range(TAPS))
+    a, b = tap_coefficients(regs)
+    total = sum(max(tap_term(a[m], b[m], n) for n in range(CODE_MAX + 1)) for m in range(TAPS))
     return total >> DROOP_SHIFT
 
 
 # SCALE, ROUND AND CLAMP
+# S = 1 - d_ref + the three past taps is formed a cycle ahead and cut to
+# units of 2^-14. The output is y = 4 n S + 4 n T_0(n), where
+# 4 n T_0(n) = 256 A_0 n^2 + 4 B_0 n^3 in units of 2^-28 of a quarter LSB.
+# The sum Y is kept in units of 2^-20 of a quarter LSB, with n^3 cut to
+# floor(n^3 / 64), which moves y by at most 0.008 quarter LSB.
 
-def scaled_numerator(code, d, regs):
+def reference(dref):
+    """1 - d_ref in units of 2^-28."""
+    return REFERENCE - (dref << DREF_SHIFT)
+
+
+def scale(total):
+    """S in units of 2^-14 from 1 - d_ref + the past taps in units of 2^-28."""
+    if not 0 <= total < 1 << SCALE_TOTAL_BITS:
+        raise ValueError(f"scale sum {total} is outside the {SCALE_TOTAL_BITS} bits that the logic holds")
+    return total >> SCALE_SHIFT
+
+
+def cube_entry(n):
+    return (n * n * n) >> CUBE_SHIFT
+
+
+def level_sum(code, scale_value, a0, b0):
+    """Y in units of 2^-20 of a quarter LSB, before the round."""
     code = _check_code(code)
-    return 4 * code * (UNITY - DREF_WEIGHT * regs.dref + _integer("d", d))
+    return (SCALE_WEIGHT * code * scale_value + a0 * code * code + b0 * cube_entry(code))
 
 
-def output_code(code, d, regs):
+def output_code(code, scale_value, a0, b0, bypass=0):
     code = _check_code(code)
     full_level = 4 * code
-    if regs.bypass:
+    if bypass:
         return full_level
-    level = (scaled_numerator(code, d, regs) + (1 << (ROUND_SHIFT - 1))) >> ROUND_SHIFT
-    return min(max(level, 0), full_level)
+    total = level_sum(code, scale_value, a0, b0) + (1 << (LEVEL_SHIFT - 1))
+    if not -(1 << (LEVEL_BITS - 1)) <= total < 1 << (LEVEL_BITS - 1):
+        raise ValueError(f"level sum {total} is outside the {LEVEL_BITS} bits that the logic holds")
+    return min(max(total >> LEVEL_SHIFT, 0), full_level)
+
+
+def settled_level(code, regs):
+    """y before the round and clamp for a code held long enough to fill the taps."""
+    a, b = tap_coefficients(regs)
+    past = sum(tap_term(a[m], b[m], code) for m in range(1, TAPS))
+    total = level_sum(code, scale(reference(regs.dref) + past), a[0], b[0])
+    return total / (1 << LEVEL_SHIFT)
 
 
 def enables(y):
@@ -125,34 +174,102 @@ def enables(y):
 
 
 # CYCLE MODEL
+# One object a register of the RTL. rst_n reaches the registers through a
+# two-stage synchroniser, so the registers stay in reset for the first two
+# edges with rst_n high. The operand registers have no reset and load the
+# pins at every edge. A refresh pointer selects the tap whose h is loaded,
+# and the edge after, that tap's A and B are written. The coefficients read
+# 0 from reset until their first refresh.
+
+class Logic:
+    def __init__(self):
+        self.synchroniser = 0          # edges with rst_n high, up to 2
+        self.operand = None            # (tap, h, g1, g2)
+        self.clear()
+
+    def clear(self):
+        self.pointer = 0
+        self.a = [0] * TAPS
+        self.b = [0] * TAPS
+        self.code = 0
+        self.bypass = 0
+        self.tap3 = 0                  # T_3(n[k-1])
+        self.tap2 = 0                  # T_2(n[k-1]) + T_3(n[k-2])
+        self.scale = 0
+        self.stage_sum = 0             # Y of the code in stage 2, with the round
+        self.stage_code = 0
+        self.stage_bypass = 0
+        self.level = 0
+
+    def reset(self, regs):
+        """rst_n held low across an edge."""
+        self.synchroniser = 0
+        self.clear()
+        self._load_operand(regs)
+
+    def edge(self, code, regs):
+        """A rising edge with rst_n high; returns the level on the enables after it."""
+        in_reset = self.synchroniser < SYNCHRONISER_STAGES
+        self.synchroniser = min(self.synchroniser + 1, SYNCHRONISER_STAGES)
+        if in_reset:
+            self.clear()
+            self._load_operand(regs)
+            return self.level
+
+        code = _check_code(code)
+        a, b = self.a, self.b
+        full_level = 4 * self.stage_code
+        if self.stage_bypass:
+            level = full_level
+        else:
+            level = min(max(self.stage_sum >> LEVEL_SHIFT, 0), full_level)
+
+        stage_sum = level_sum(self.code, self.scale, a[0], b[0]) + (1 << (LEVEL_SHIFT - 1))
+        scale_value = scale(reference(regs.dref) + tap_term(a[1], b[1], self.code) + self.tap2)
+        tap2 = tap_term(a[2], b[2], self.code) + self.tap3
+        tap3 = tap_term(a[3], b[3], self.code)
+
+        if self.operand is not None:
+            tap, h, g1, g2 = self.operand
+            self.a[tap], self.b[tap] = coefficient_pair(h, g1, g2)
+        self._load_operand(regs)
+        self.pointer = (self.pointer + 1) % TAPS
+
+        self.level = level
+        self.stage_sum, self.stage_code, self.stage_bypass = stage_sum, self.code, self.bypass
+        self.scale, self.tap2, self.tap3 = scale_value, tap2, tap3
+        self.code, self.bypass = code, regs.bypass
+        return level
+
+    def _load_operand(self, regs):
+        self.operand = (self.pointer, regs.h[self.pointer], regs.g1, regs.g2)
+
 
 def run(codes, regs, resets=None):
     """Output level after each rising edge of clk_code.
 
-    codes[i] is the code sampled at edge i. resets[i] true means rst_n is
-    held low across edge i, which clears the history and the pipeline. The
-    run starts from the reset state.
+    codes[i] is the code sampled at edge i, and regs the pins at that edge:
+    one Registers for all edges, or one an edge. resets[i] true means rst_n
+    is held low across edge i. rst_n rises just before edge 0, so the
+    synchroniser holds the logic in reset for edges 0 and 1 and codes[0] and
+    codes[1] never enter it.
     """
     codes = list(codes)
+    pins = [regs] * len(codes) if isinstance(regs, Registers) else list(regs)
+    if len(pins) != len(codes):
+        raise ValueError(f"{len(pins)} register sets for {len(codes)} codes")
     resets = [False] * len(codes) if resets is None else [bool(r) for r in resets]
     if len(resets) != len(codes):
         raise ValueError(f"{len(resets)} reset flags for {len(codes)} codes")
 
-    history = deque([0] * (TAPS - 1), maxlen=TAPS - 1)
-    pipeline = deque([0] * LATENCY)
+    logic = Logic()
     levels = []
-    for code, reset in zip(codes, resets):
+    for code, pin, reset in zip(codes, pins, resets):
         if reset:
-            history = deque([0] * (TAPS - 1), maxlen=TAPS - 1)
-            pipeline = deque([0] * LATENCY)
+            logic.reset(pin)
             levels.append(0)
-            continue
-
-        code = _check_code(code)
-        d = droop((code, *history), regs)
-        pipeline.append(output_code(code, d, regs))
-        levels.append(pipeline.popleft())
-        history.appendleft(code)
+        else:
+            levels.append(logic.edge(code, pin))
     return levels
 
 

@@ -365,9 +365,7 @@ def quantise(g, h):
 
 
 def settled_output(regs):
-    history = (FULL_CODE,) * TAPS
-    droop = predistorter.droop(history, regs)
-    return predistorter.scaled_numerator(FULL_CODE, droop, regs) / 65536
+    return predistorter.settled_level(FULL_CODE, regs)
 
 
 def dref_covers(regs):

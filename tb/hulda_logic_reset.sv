@@ -45,7 +45,7 @@ module hulda_logic_reset;
     // SETTINGS
     string       path;
     int          reset_edges;
-    int          settle_edges;
+    int          trim_edge;
     int          unknown_edges;
     int          run_edges;
     int          seed;
@@ -64,6 +64,10 @@ module hulda_logic_reset;
         end
     endtask
 
+    task automatic clear_pins;
+        {pd_bypass, pd_g1, pd_g2, pd_h0, pd_h1, pd_h2, pd_h3, pd_dref} = '0;
+    endtask
+
     task automatic drive_pins;
         pd_bypass = trim[0][0];
         pd_g1     = trim[1];
@@ -78,10 +82,12 @@ module hulda_logic_reset;
     initial begin
         if (!$value$plusargs("trim=%s", path))
             $fatal(1, "no +trim=FILE given");
-        if (!$value$plusargs("reset_edges=%d", reset_edges) || !$value$plusargs("settle_edges=%d", settle_edges)
+        if (!$value$plusargs("reset_edges=%d", reset_edges) || !$value$plusargs("trim_edge=%d", trim_edge)
             || !$value$plusargs("unknown_edges=%d", unknown_edges) || !$value$plusargs("run_edges=%d", run_edges)
             || !$value$plusargs("seed=%d", seed))
-            $fatal(1, "give +reset_edges, +settle_edges, +unknown_edges, +run_edges and +seed");
+            $fatal(1, "give +reset_edges, +trim_edge, +unknown_edges, +run_edges and +seed");
+        if (trim_edge >= run_edges)
+            $fatal(1, "trim_edge %0d must come before the last of %0d edges", trim_edge, run_edges);
         if (reset_edges > 0 && (unknown_edges < 1 || unknown_edges >= reset_edges))
             $fatal(1, "unknown_edges %0d must lie within the %0d reset edges", unknown_edges, reset_edges);
 
@@ -101,29 +107,39 @@ module hulda_logic_reset;
         // RESET
         // The pins and the code stay unknown for the first edges in reset.
         // With no edge in reset, as in the whole-circuit bench, the pins are
-        // driven as rst_n falls.
+        // set as rst_n falls. A late trim holds them at 0 until trim_edge
+        // edges after release, as an SoC that writes its registers later.
         rst_n = 1'b0;
         if (reset_edges == 0)
-            drive_pins();
+            if (trim_edge > 0)
+                clear_pins();
+            else
+                drive_pins();
         #1 check("after rst_n fell");
         for (int edge_index = 1; edge_index <= reset_edges; edge_index++) begin
             @(posedge clk_code);
             #1 check($sformatf("after edge %0d in reset", edge_index));
             @(negedge clk_code);
             if (edge_index == unknown_edges)
-                drive_pins();
+                if (trim_edge > 0)
+                    clear_pins();
+                else
+                    drive_pins();
             if (edge_index >= unknown_edges)
                 code = 6'($random(seed));
         end
 
         // RELEASE
+        // Codes follow the release at once.
         rst_n = 1'b1;
-        code  = '0;
-        for (int edge_index = 1; edge_index <= settle_edges + run_edges; edge_index++) begin
+        code  = 6'($random(seed));
+        for (int edge_index = 1; edge_index <= run_edges; edge_index++) begin
             @(posedge clk_code);
             #1 check($sformatf("after edge %0d after release", edge_index));
             @(negedge clk_code);
-            code = edge_index < settle_edges ? '0 : 6'($random(seed));
+            code = 6'($random(seed));
+            if (edge_index == trim_edge)
+                drive_pins();
         end
 
         if (checks == 0)

@@ -10,15 +10,18 @@ from hulda.predistorter import Registers
 
 CASES = Path(__file__).resolve().parent / "cases"
 
-# run([40, 0, 0]) from a cleared history gives y = 158 (hand-computed in the
-# model tests), which is 39 cells and the half cell.
+# Code 40 after a cleared history gives
+# y = floor((256 40 15984 + 1024 1600 + 512 1000 + 2^19) / 2^20) = 158
+# (hand calculation), which is 39 cells and the half cell.
 KNOWN = Registers(bypass=0, g1=512, g2=256, h=(1024, 512, -256, 128), dref=100)
 KNOWN_PINS = "0 200 100 400 200 f00 80 64"
 
 
 def _known_lines():
-    part = logic.segment("known", KNOWN, [[40, 0, 0]], random.Random(1))
-    return logic.vector_lines([part])
+    writer = logic.SegmentWriter("known", random.Random(1), KNOWN)
+    writer.reset()
+    writer.play([0] * logic.SETTLE_EDGES + [40, 0, 0])
+    return logic.vector_lines([writer.segment()])
 
 
 def _require_icarus():
@@ -33,8 +36,7 @@ def test_vector_writer_known_answer():
     lines, origins = _known_lines()
     reset, settle = logic.RESET_EDGES, logic.SETTLE_EDGES
     assert len(lines) == reset + settle + 3
-    assert lines[0].split()[2:] == ["0"] * 11
-    for line in lines[1:reset]:
+    for line in lines[:reset]:
         assert line.split()[0] == "0"
         assert " ".join(line.split()[2:]) == f"{KNOWN_PINS} 0 0 0"
     for line in lines[reset:reset + settle]:
@@ -45,16 +47,28 @@ def test_vector_writer_known_answer():
         f"1 0 {KNOWN_PINS} 7fffffffff 1 0",
     ]
     assert origins[-1] == ("known", reset + settle + 2, 40)
-    assert origins[1] == ("known", 1, None)
+    assert origins[reset + 1] == ("known", reset + 1, None)
+    assert origins[reset + 4][2] == 0
 
 
-def test_full_vectors_keep_the_contract():
-    lines, origins = logic.vector_lines(logic.segments())
+def test_full_vectors_cover_the_integration_order():
+    found = logic.segments()
+    lines, origins = logic.vector_lines(found)
     assert len(lines) > 10000
-    assert logic.contract_errors(lines) == []
-    labels = {label for label, _, _ in origins}
-    assert "random bypass" in labels and "limits bypass" in labels
-    assert sum(label.startswith("clamp") for label in labels) > 150
+    labels = {part.label for part in found}
+    assert {"random bypass", "limits bypass", "bypass toggled", "pins changing"} <= labels
+    assert {f"retrim at edge {edge}" for edge in logic.RETRIM_EDGES} <= labels
+    assert {"trim written at edge 1", "trim written at edge 10"} <= labels
+    assert sum(label.startswith("limit code") for label in labels) > 100
+    late = next(part for part in found if part.label == "trim written at edge 10")
+    release = late.resets.index(False)
+    assert late.pins[release] == logic.ZERO_PINS and late.pins[-1] == logic.TRIMMED
+    assert late.codes[release:release + 10] != [0] * 10
+
+
+def test_retrims_fall_on_every_pointer_phase():
+    phases = {(edge - predistorter.SYNCHRONISER_STAGES) % predistorter.TAPS for edge in logic.RETRIM_EDGES}
+    assert phases == set(range(predistorter.TAPS))
 
 
 def test_vectors_are_seeded():
@@ -71,45 +85,17 @@ def _with_field(line, index, value):
     return " ".join(fields)
 
 
-def test_contract_catches_each_rule():
-    lines, _ = _known_lines()
-    reset = logic.RESET_EDGES
-    assert logic.contract_errors(lines) == []
+# LIMITS
 
-    # Pins change with rst_n high, and on the first edge of a reset.
-    changed = list(lines)
-    changed[-1] = _with_field(changed[-1], 3, "201")
-    assert logic.contract_errors(changed) == [f"line {len(lines)}: the register pins change with rst_n high"]
-    following = lines + [_with_field(lines[1], 3, "201")]
-    assert logic.contract_errors(following) == [f"line {len(lines) + 1}: the register pins change with rst_n high"]
-
-    # A reset one edge short.
-    short = lines[:reset - 1] + lines[reset:]
-    assert logic.contract_errors(short) == [f"line {reset}: rst_n rises after {reset - 1} edges low"]
-
-    # A code on the last settling edge, and one edge later.
-    last = reset + logic.SETTLE_EDGES - 1
-    early = list(lines)
-    early[last] = _with_field(early[last], 1, "1")
-    assert logic.contract_errors(early) == [f"line {last + 1}: code 1 at edge {logic.SETTLE_EDGES} after release"]
-    late = list(lines)
-    late[last + 1] = _with_field(late[last + 1], 1, "1")
-    assert logic.contract_errors(late) == []
-
-
-# CLAMP LIMITS
-
-def test_clamp_cases_sit_on_the_limits():
-    cases = logic.clamp_cases()
-    assert len(cases) > 150
-    for regs, code, excess in cases:
-        d = predistorter.droop((code, 63, 63, 63), regs)
-        assert d - 16 * regs.dref == excess
-        level = predistorter.output_code(code, d, regs)
-        unclamped = logic.unclamped_level(code, excess)
-        assert level == min(max(unclamped, 0), 4 * code)
-    kinds = {(code, excess > 0) for _, code, excess in cases}
-    assert (1, True) in kinds and (63, False) in kinds
+def test_limit_cases_sit_on_both_sides_of_the_clamps():
+    cases = logic.limit_cases()
+    levels = {(code, level) for _, code, level in cases}
+    assert (4, 17) in levels and (63, 253) in levels and (1, 4) in levels
+    assert any(level == -1 for _, level in levels) and any(level == 0 for _, level in levels)
+    for regs, code, level in cases[::7]:
+        assert logic.settled_unclamped(code, regs) == level
+        played = predistorter.run([0] * logic.SETTLE_EDGES + [code] * 6, regs)
+        assert played[-1] == min(max(level, 0), 4 * code)
 
 
 # COUNT READER
@@ -212,35 +198,47 @@ def test_reset_test_rejects_a_missing_trim_file(tmp_path):
     _require_icarus()
     image = logic.compile_bench(tmp_path, "reset", logic.RESET_BENCH)
     with pytest.raises(BenchError, match="did not load"):
-        logic.simulate(tmp_path, image, [f"+trim={tmp_path / 'none.hex'}", "+reset_edges=16", "+settle_edges=8",
+        logic.simulate(tmp_path, image, [f"+trim={tmp_path / 'none.hex'}", "+reset_edges=16", "+trim_edge=0",
                                          "+unknown_edges=4", "+run_edges=8", "+seed=1"])
 
 
-# The tables are loaded over the first seven edges after release, so six
-# zero codes are enough and five are not.
-@pytest.mark.parametrize("zeros, clean", [(6, True), (5, False)])
-def test_tables_ready_from_the_seventh_edge(tmp_path, monkeypatch, zeros, clean):
+# A pointer that stops after one sweep loads the coefficients once, as a
+# logic that forms its products only after reset would, and misses a trim
+# written after release.
+def test_late_trim_needs_the_free_running_refresh(tmp_path):
     _require_icarus()
-    monkeypatch.setattr(logic, "SETTLE_EDGES", zeros)
-    rng = random.Random(13)
-    parts = [logic.segment(label, regs, [[63, 40] + [rng.randrange(64) for _ in range(10)]], rng)
-             for label, regs in logic.register_sets(random.Random(7))[:6]]
+    once = tmp_path / "hulda_logic_once.sv"
+    text = logic.RTL_SOURCES[0].read_text()
+    sweep = "            pointer <= pointer + 2'd1;"
+    assert text.count(sweep) == 1
+    once.write_text(text.replace("logic [1:0]  pointer;", "logic [1:0]  pointer;\n    logic        swept;")
+                    .replace(sweep, "            if (!swept)\n                pointer <= pointer + 2'd1;")
+                    .replace("    always_ff @(posedge clk_code) begin\n        operand_tap <= pointer;",
+                             "    always_ff @(posedge clk_code or negedge reset_n)\n"
+                             "        if (!reset_n) swept <= 1'b0; else if (pointer == 2'd3) swept <= 1'b1;\n\n"
+                             "    always_ff @(posedge clk_code) begin\n        operand_tap <= pointer;"))
+    rng = random.Random(2)
+    parts = [logic.late_trim_segment("late", logic.TRIMMED, rng, 10)]
     lines, origins = logic.vector_lines(parts)
-    counts, _ = logic.run_check(tmp_path, lines, origins)
-    assert counts["unknown_outputs"] == 0
-    assert (counts["mismatches"] == 0) == clean
+    free, _ = logic.run_check(tmp_path, lines, origins)
+    stopped, _ = logic.run_check(tmp_path, lines, origins, [once])
+    assert free["mismatches"] == 0
+    assert stopped["mismatches"] > 100 and stopped["unknown_outputs"] == 0
 
 
-# Tables that load a cycle early take their entries from registers that only
-# hold values when clk_code ran during the reset.
-def test_reset_without_edges_finds_an_early_load(tmp_path):
+# Without the synchroniser the logic takes the two codes after each release
+# that the model drops.
+def test_check_bench_finds_a_missing_synchroniser(tmp_path):
     _require_icarus()
     early = tmp_path / "hulda_logic_early.sv"
     text = logic.RTL_SOURCES[0].read_text()
-    assert "load_step == 3'(m + 3)" in text
-    early.write_text(text.replace("load_step == 3'(m + 3)", "load_step == 3'(m + 2)"))
-    regs = logic.reset_sets()[0][1]
-    with_edges, _ = logic.run_reset(tmp_path, regs, 1, [early])
-    without_edges, _ = logic.run_reset(tmp_path, regs, 1, [early], reset_edges=0)
-    assert with_edges["unknown_outputs"] == 0
-    assert without_edges["unknown_outputs"] > 0
+    release = "    assign reset_n = release_sync[1];"
+    assert text.count(release) == 1
+    early.write_text(text.replace(release, "    assign reset_n = rst_n;"))
+    parts = [logic.stream_segment("stream", logic.TRIMMED, random.Random(4))]
+    lines, origins = logic.vector_lines(parts)
+    synchronised, _ = logic.run_check(tmp_path, lines, origins)
+    unsynchronised, listed = logic.run_check(tmp_path, lines, origins, [early])
+    assert synchronised["mismatches"] == 0
+    assert unsynchronised["mismatches"] > 0
+    assert ", row 18, " in listed[0] or ", row 19, " in listed[0]

@@ -92,11 +92,12 @@ def test_table_interpolates_over_quarter_lsb():
 
 
 def test_model_of_a_known_table_on_a_resistive_network():
-    envelope = model.Model(linear_table(), network()).run([0, 32, 32, 63, 63], model.bypass_registers())
+    # The logic's synchroniser drops the first two codes after release.
+    envelope = model.Model(linear_table(), network()).run([9, 9, 0, 32, 32, 63, 63], model.bypass_registers())
 
-    assert envelope.levels == pytest.approx([0, 128, 128, 252, 252])
-    assert envelope.whole[2] == pytest.approx(0.32 * (VDD - 1.6 * 4.2e-3) / VDD, rel=1e-6)
-    assert envelope.whole[4] == pytest.approx(0.70 * (VDD - 1.6 * 7.3e-3) / VDD, rel=1e-6)
+    assert envelope.levels == pytest.approx([0, 0, 0, 128, 128, 252, 252])
+    assert envelope.whole[4] == pytest.approx(0.32 * (VDD - 1.6 * 4.2e-3) / VDD, rel=1e-6)
+    assert envelope.whole[6] == pytest.approx(0.70 * (VDD - 1.6 * 7.3e-3) / VDD, rel=1e-6)
 
 
 def test_played_levels_follow_the_predistorter():

@@ -14,13 +14,15 @@ ROOT = Path(__file__).resolve().parents[1]
 RTL = ROOT / "rtl" / "hulda_logic.sv"
 COSIM_WRAPPER = ROOT / "tb" / "hulda_cosim.sv"
 
-# Hand-computed case: Ac = h, Bc = h/2, so for the history (40, 20, 10, 63)
-# T = 3440640, 757760, -176640, 770112 and S = 4791872 (2^-28).
+# Hand-computed case: A = h, B = h/2, so for the history (40, 20, 10, 63)
+# T = 3440640, 757760, -176640, 770112 (2^-28), and the past taps with
+# 1 - dref sum to 268435456 - 6553600 + 1351232 = 263233088.
 KNOWN = Registers(bypass=0, g1=512, g2=256, h=(1024, 512, -256, 128), dref=100)
 KNOWN_HISTORY = (40, 20, 10, 63)
 KNOWN_DROOP = 1169                 # floor(4791872 / 4096)
-KNOWN_NUMERATOR = 10416800         # 160 (65536 - 1600 + 1169)
-KNOWN_LEVEL = 159                  # floor((10416800 + 32768) / 65536)
+KNOWN_SCALE = 16066                # floor(263233088 / 2^14)
+KNOWN_SUM = 166666240              # 256 40 16066 + 1024 1600 + 512 1000
+KNOWN_LEVEL = 159                  # floor((166666240 + 2^19) / 2^20)
 
 
 # REGISTERS
@@ -104,35 +106,58 @@ def test_max_droop_bounds_random_histories():
 # SCALE, ROUND AND CLAMP
 
 def test_known_output():
-    assert predistorter.scaled_numerator(40, KNOWN_DROOP, KNOWN) == KNOWN_NUMERATOR
-    assert predistorter.output_code(40, KNOWN_DROOP, KNOWN) == KNOWN_LEVEL
+    past = sum(predistorter.tap_term(h, h // 2, n) for h, n in zip(KNOWN.h[1:], KNOWN_HISTORY[1:]))
+    scale = predistorter.scale(predistorter.reference(KNOWN.dref) + past)
+    assert scale == KNOWN_SCALE
+    assert predistorter.level_sum(40, scale, 1024, 512) == KNOWN_SUM
+    assert predistorter.output_code(40, scale, 1024, 512) == KNOWN_LEVEL
     assert predistorter.enables(KNOWN_LEVEL) == ((1 << 39) - 1, 1, 1)
 
 
+def test_cube_table_floors():
+    assert [predistorter.cube_entry(n) for n in (0, 3, 4, 5, 63)] == [0, 0, 1, 1, 3906]
+
+
 def test_rounding_half_up():
-    # 4 n (65536 - 256 + d) is 127.5 quarter LSB at d = 0
-    regs = Registers(bypass=0, g1=0, g2=0, h=(0, 0, 0, 0), dref=16)
-    assert predistorter.output_code(32, 0, regs) == 128
-    assert predistorter.output_code(32, -1, regs) == 127
+    # 256 n S at n = 1 and S = 2^13 + 2^11 is 2.5 quarter LSB
+    assert predistorter.output_code(1, 10240, 0, 0) == 3
+    assert predistorter.output_code(1, 10239, 0, 0) == 2
 
 
 def test_clamp():
-    regs = Registers(bypass=0, g1=0, g2=0, h=(0, 0, 0, 0), dref=0)
-    assert predistorter.output_code(63, 0, regs) == 252
-    assert predistorter.output_code(63, 129, regs) == 252
-    assert predistorter.output_code(63, 1000, regs) == 252
-    assert predistorter.output_code(63, -130, regs) == 252
-    assert predistorter.output_code(63, -131, regs) == 251
-    assert predistorter.output_code(10, -70000, regs) == 0
-    assert predistorter.output_code(0, 5000, regs) == 0
+    unity = 1 << 14
+    assert predistorter.output_code(63, unity, 0, 0) == 252
+    assert predistorter.output_code(63, unity + 8, 0, 0) == 252
+    assert predistorter.output_code(63, unity - 1, 0, 0) == 252
+    assert predistorter.output_code(63, unity - 33, 0, 0) == 251
+    assert predistorter.output_code(63, 2 * unity - 1, 0, 0) == 252
+    assert predistorter.output_code(10, 0, -8188, -8188) == 0
+    assert predistorter.output_code(10, 100, -8188, 0) == 0
+    assert predistorter.output_code(0, 2 * unity - 1, 8192, 8192) == 0
+
+
+def test_scale_range_is_checked():
+    with pytest.raises(ValueError):
+        predistorter.scale(-1)
+    with pytest.raises(ValueError):
+        predistorter.scale(1 << 29)
+
+
+# The full-range pins keep 1 - dref + the past taps inside the 29 bits of
+# the logic and the level sum inside its 30 bits.
+def test_full_range_pins_stay_in_range():
+    low = Registers(bypass=0, g1=2047, g2=2047, h=(-2048,) * 4, dref=1023)
+    high = Registers(bypass=0, g1=-2048, g2=-2048, h=(-2048,) * 4, dref=0)
+    for regs in (low, high):
+        for code in range(64):
+            predistorter.run([code] * 12, regs)
 
 
 def test_bypass():
     regs = Registers(bypass=1, g1=512, g2=256, h=(1024, 512, -256, 128), dref=100)
-    assert predistorter.output_code(40, KNOWN_DROOP, regs) == 160
-    assert predistorter.output_code(40, -70000, regs) == 160
-    codes = [5, 63, 0, 17, 40, 40]
-    assert predistorter.run(codes, regs) == [0, 0, 20, 252, 0, 68]
+    assert predistorter.output_code(40, 0, -8188, -8188, bypass=1) == 160
+    codes = [1, 2, 5, 63, 0, 17, 40, 40]
+    assert predistorter.run(codes, regs) == [0, 0, 0, 0, 20, 252, 0, 68]
 
 
 @pytest.mark.parametrize("level, expected", [
@@ -154,15 +179,29 @@ def test_enables_reject_range():
 
 # CYCLE MODEL
 
-def test_run_latency_and_known_answer():
-    levels = predistorter.run([63, 10, 20, 40, 0, 0], KNOWN)
-    assert levels[:2] == [0, 0]
-    assert levels[5] == KNOWN_LEVEL
+# Zero codes after release, while the refresh loads every coefficient.
+SETTLED = [0] * 8
 
 
-def test_run_history_is_zero_after_reset():
-    # d = 3440640 / 4096 = 840, y = floor((160 * 64776 + 32768) / 65536)
-    assert predistorter.run([40, 0, 0], KNOWN) == [0, 0, 158]
+def test_synchroniser_drops_two_codes():
+    regs = Registers(bypass=1, g1=0, g2=0, h=(0, 0, 0, 0), dref=0)
+    assert predistorter.run([9, 9, 3, 4, 5, 6], regs) == [0, 0, 0, 0, 12, 16]
+
+
+def test_coefficients_read_zero_until_refreshed():
+    # Tap 3 is written at edge 6. It first enters the chain at edge 7, with
+    # the code that edge 9 samples, whose level leaves at edge 11.
+    regs = Registers(bypass=0, g1=2047, g2=2047, h=(0, 0, 0, -2048), dref=0)
+    levels = predistorter.run([40] * 14, regs)
+    assert levels[:4] == [0] * 4
+    assert levels[4:11] == [160] * 7
+    assert levels[11] < 160
+
+
+def test_run_known_answer():
+    codes = SETTLED + [63, 10, 20, 40, 0, 0]
+    levels = predistorter.run(codes, KNOWN)
+    assert levels[-1] == KNOWN_LEVEL
 
 
 def test_run_reset_in_the_middle():
@@ -174,12 +213,28 @@ def test_run_reset_in_the_middle():
     assert predistorter.run(codes[:20], KNOWN) == levels[:20]
     assert levels[20] == 0
     assert levels[21:] == predistorter.run(codes[21:], KNOWN)
-    assert levels[21:23] == [0, 0]
+    assert levels[21:25] == [0, 0, 0, 0]
 
 
-def test_run_rejects_mismatched_resets():
+def test_pin_change_reaches_every_tap():
+    """A change of the pins reaches the outputs of every tap within ten edges."""
+    rng = random.Random(9)
+    first = random_registers(rng)
+    second = random_registers(rng)
+    codes = [rng.randrange(64) for _ in range(60)]
+    for change in range(30, 34):
+        pins = [first] * change + [second] * (60 - change)
+        mixed = predistorter.run(codes, pins)
+        steady = predistorter.run(codes, second)
+        late = [row for row in range(60) if mixed[row] != steady[row]]
+        assert max(late, default=change) <= change + predistorter.PIN_EDGES - 1
+
+
+def test_run_rejects_mismatched_lists():
     with pytest.raises(ValueError):
         predistorter.run([1, 2, 3], KNOWN, [False, False])
+    with pytest.raises(ValueError):
+        predistorter.run([1, 2, 3], [KNOWN, KNOWN])
 
 
 # TRIM REGISTER FILE

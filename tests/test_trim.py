@@ -367,7 +367,7 @@ def settled_inl(case, registers):
     levels = [0.0]
     for code in trim.INL_CODES[1:]:
         envelope = synthetic_envelope([code] * 24, case)[-1]
-        y = predistorter.output_code(code, predistorter.droop((code,) * 4, registers), registers)
+        y = predistorter.run([0] * 8 + [code] * 6, registers)[-1]
         levels.append(envelope * y / (4 * code))
     return measure.inl_lsb(trim.INL_CODES, levels)
 
@@ -447,11 +447,8 @@ def test_predicted_step_error_known_answer(plan):
 def test_predicted_step_error_aligns_trimmed_codes(plan, result):
     codes, envelope, start = flat_capture(plan)
     regs = result.registers
-    levels = []
-    for sample in range(start, start + trim.STEP_WINDOW):
-        history = codes[sample - 3:sample + 1][::-1]
-        levels.append(predistorter.output_code(63, predistorter.droop(history, regs), regs))
-    levels = np.array(levels, dtype=float)
+    played = predistorter.run(list(codes) + [63] * predistorter.LATENCY, regs)[predistorter.LATENCY:]
+    levels = np.array(played[start:start + trim.STEP_WINDOW], dtype=float)
     assert levels[0] != levels[-1]
 
     error = trim.predicted_step_error(codes, envelope, regs, np.full(trim.STEP_WINDOW, 0.63))
@@ -487,8 +484,9 @@ def test_unraised_dref_covers_and_one_lower_fails(plan, budget):
 
 def test_settled_full_code_on_quarter_step(result):
     regs = result.registers
-    droop = predistorter.droop((63, 63, 63, 63), regs)
-    output = predistorter.scaled_numerator(63, droop, regs) / 65536
+    played = predistorter.run([0] * 8 + [63] * 6, regs)
+    output = predistorter.settled_level(63, regs)
+    assert played[-1] == round(output)
     assert abs(output - round(output)) <= 0.04
     assert result.on_step
     assert result.settled_output == output
