@@ -4,7 +4,6 @@ import resource
 import subprocess
 import sys
 import time
-from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
@@ -183,10 +182,8 @@ def model_step_pct(envelope_model, registers):
 
 def records(settings):
     folder = settings["folder"]
-    with ThreadPoolExecutor(2) as pool:
-        table_future = pool.submit(table_run, settings, RECORD_CODES, "table_64")
-        bank = pool.submit(decap, settings).result()
-        table, seconds = table_future.result()
+    bank = decap(settings)
+    table, seconds = table_run(settings, RECORD_CODES, "table_64")
     envelope_model = model.Model(table, model.bench_network(bank["c"], bank["esr"]))
     figures = {"wall_s_table_64": seconds, "decap_pf": bank["c"] * 1e12, "decap_esr_ohm": bank["esr"]}
 
@@ -255,12 +252,11 @@ def bench(settings):
     folder = settings["folder"]
     figures = {}
 
-    # block runs side by side
-    with ThreadPoolExecutor(2) as pool:
-        table_future = pool.submit(table_run, settings)
-        decap_future = pool.submit(decap, settings)
-        table, table_seconds = table_future.result()
-        bank = decap_future.result()
+    # block runs
+    # The decap runs go ahead of the table run, not beside it, so that a
+    # model bench run keeps to the one core token that signoff gives it.
+    bank = decap(settings)
+    table, table_seconds = table_run(settings)
     network = model.bench_network(bank["c"], bank["esr"])
     envelope_model = model.Model(table, network)
 
