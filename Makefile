@@ -76,6 +76,7 @@ flow:
 timing:
 	mkdir -p build/timing
 	ln -sfn $(LIBERTY_SLOW) build/timing/corner.lib
+	ln -sfn $(FLOW_HOME)/scripts/abc_area.script build/timing/abc_area.script
 	TMPDIR=/tmp yosys -q -l build/timing/yosys.log flow/timing.ys
 	openroad -exit -no_init flow/timing.tcl > build/timing/timing.log 2>&1
 	grep -E '^(stage|scale|past|code|coefficients|refresh|worst)' build/timing/timing.log

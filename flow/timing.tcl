@@ -9,32 +9,10 @@ read_liberty -corner cold $cell_library/lib/sky130_fd_sc_hd__ss_n40C_1v60.lib
 read_verilog build/timing/hulda_logic.v
 link_design hulda_logic
 
-# CLOCK
-# 114.375 MHz, ideal: there is no clock tree before placement.
-create_clock -name clk_code -period 8.743 [get_ports clk_code]
-set_timing_derate -early 0.95
-set_timing_derate -late 1.05
-
-# INPUTS
-# Every input comes from a flip-flop on clk_code outside the block. The
-# maximum leaves a quarter period for its clock-to-output delay and route,
-# and the minimum is below the clock-to-output delay of any sky130_fd_sc_hd
-# flip-flop, so hold is checked with margin. The trim pins are timed too,
-# because they are launched on clk_code and may change at any edge. rst_n
-# reaches only the reset synchroniser, whose second stage times the release.
-set data_inputs [all_inputs -no_clocks]
-set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X $data_inputs
-set_input_delay -clock clk_code -max 2.2 $data_inputs
-set_input_delay -clock clk_code -min 0.2 $data_inputs
-set_false_path -from [get_ports rst_n]
-
-# OUTPUTS
-# The enables drive a buffer at the array, about 10 fF with the route. The
-# maximum keeps them settled half a period after the edge, and the array
-# has no hold requirement.
-set_load 0.010 [all_outputs]
-set_output_delay -clock clk_code -max 4.37 [all_outputs]
-set_output_delay -clock clk_code -min 0.0 [all_outputs]
+# CONSTRAINTS
+# The flow's own constraints, on an ideal clock: there is no clock tree
+# before placement.
+read_sdc flow/hulda_logic.sdc
 
 puts [format "synthesis netlist: worst setup slack %.3f ns, worst hold slack %.3f ns" \
           [sta::worst_slack -max] [sta::worst_slack -min]]

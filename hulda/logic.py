@@ -24,14 +24,14 @@ RESET_BENCH = ROOT / "tb" / "hulda_logic_reset.sv"
 # benches still open each trimmed run with SETTLE_EDGES codes of 0, so that
 # every coefficient is refreshed before the first nonzero code.
 RESET_EDGES = 16
-SETTLE_EDGES = 8
+SETTLE_EDGES = predistorter.SETTLE_EDGES
 
 # VECTORS
 SEED = 7
 STREAM_CODES = 260
 STREAM_RESETS = 2                # resets in the middle of each random stream
 PIN_FIELDS = 8                   # bypass g1 g2 h0 h1 h2 h3 dref, after rst_n and code
-RETRIM_EDGES = (9, 10, 11, 12)   # a pin change at each refresh-pointer phase
+RETRIM_EDGES = tuple(range(9, 17))  # a pin change at each refresh phase
 RETRIM_CODES = 40
 
 # RESET TEST

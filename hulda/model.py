@@ -15,7 +15,7 @@ BENCH_PARTS = ROOT / "tb" / "bench_parts.spice"
 LO_HZ = 915e6
 CODE_PERIOD = 8 / LO_HZ
 TESTER_SKIP = CODE_PERIOD / 8  # the tester reads the last seven LO cycles
-STARTUP_SAMPLES = 4
+STARTUP_SAMPLES = predistorter.SETTLE_EDGES  # codes of 0 while the logic loads its coefficients
 
 # AM TEST SIGNAL
 AM_HZ = 1e6

@@ -14,9 +14,9 @@ from hulda import logic, measure, model, predistorter, top, trim
 # read over the last seven LO cycles. The first sample is a second code 0, so
 # that the table's code 0 follows a code 0.
 TABLE_CODES = (0, 8, 16, 24, 32, 40, 48, 56, 62, 63)
-# Bypass plays 4 code from the first edge, whatever the pin products hold,
-# so the table run needs no warm-up.
-TABLE_LEAD = [0]
+# Bypass plays 4 code whatever the coefficients hold, so the table run needs
+# no warm-up beyond the two codes that the logic's synchroniser drops.
+TABLE_LEAD = [0] * (1 + predistorter.SYNCHRONISER_STAGES)
 
 # FULL-CODE TRANSISTOR RUN
 AGREEMENT_CODES = [0] * logic.SETTLE_EDGES + [trim.FULL_CODE] * 6

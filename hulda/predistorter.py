@@ -25,11 +25,15 @@ CUBE_SHIFT = 6         # n^3 table entries are floor(n^3 / 64)
 LEVEL_SHIFT = 20       # Y to quarter LSB
 LEVEL_BITS = 30
 SYNCHRONISER_STAGES = 2
-# A pin change sampled at edge e reaches every enable by edge e + 9: up to
-# three edges until the pointer reaches its tap, the operand and the
-# coefficient register, then tap 3's way through the chain, the scale and
-# the two stages.
-PIN_EDGES = 9
+# Edges from release until every coefficient is loaded and a code can play
+# trimmed: two of the synchroniser, one of the refresh's wait and four taps
+# of two edges.
+SETTLE_EDGES = 11
+# A pin change sampled at edge e reaches every enable by edge e + 14: up to
+# seven edges until the pointer loads its tap, two to the coefficient
+# register, then tap 3's way through the chain, the scale and the two
+# stages.
+PIN_EDGES = 14
 
 
 class RegisterFileError(ValueError):
@@ -176,10 +180,11 @@ def enables(y):
 # CYCLE MODEL
 # One object a register of the RTL. rst_n reaches the registers through a
 # two-stage synchroniser, so the registers stay in reset for the first two
-# edges with rst_n high. The operand registers have no reset and load the
-# pins at every edge. A refresh pointer selects the tap whose h is loaded,
-# and the edge after, that tap's A and B are written. The coefficients read
-# 0 from reset until their first refresh.
+# edges with rst_n high. Every second edge a refresh pointer loads one tap's
+# h with g1 and g2 into the operand registers, and writes the products of
+# the operands loaded two edges before into that earlier tap's A and B. The
+# operands have no reset and load at every edge in reset. The coefficients
+# read 0 from reset until their first refresh.
 
 class Logic:
     def __init__(self):
@@ -189,12 +194,13 @@ class Logic:
 
     def clear(self):
         self.pointer = 0
+        self.refresh_wait = True
         self.a = [0] * TAPS
         self.b = [0] * TAPS
         self.code = 0
         self.bypass = 0
-        self.tap3 = 0                  # T_3(n[k-1])
-        self.tap2 = 0                  # T_2(n[k-1]) + T_3(n[k-2])
+        self.tap3 = REFERENCE          # 1 - d_ref + T_3(n[k-1]), 1 after reset
+        self.tap2 = REFERENCE          # T_2(n[k-1]) + 1 - d_ref + T_3(n[k-2]), 1 after reset
         self.scale = 0
         self.stage_sum = 0             # Y of the code in stage 2, with the round
         self.stage_code = 0
@@ -225,15 +231,16 @@ class Logic:
             level = min(max(self.stage_sum >> LEVEL_SHIFT, 0), full_level)
 
         stage_sum = level_sum(self.code, self.scale, a[0], b[0]) + (1 << (LEVEL_SHIFT - 1))
-        scale_value = scale(reference(regs.dref) + tap_term(a[1], b[1], self.code) + self.tap2)
+        scale_value = scale(tap_term(a[1], b[1], self.code) + self.tap2)
         tap2 = tap_term(a[2], b[2], self.code) + self.tap3
-        tap3 = tap_term(a[3], b[3], self.code)
+        tap3 = reference(regs.dref) + tap_term(a[3], b[3], self.code)
 
-        if self.operand is not None:
+        if not self.refresh_wait:
             tap, h, g1, g2 = self.operand
             self.a[tap], self.b[tap] = coefficient_pair(h, g1, g2)
-        self._load_operand(regs)
-        self.pointer = (self.pointer + 1) % TAPS
+            self._load_operand(regs)
+            self.pointer = (self.pointer + 1) % TAPS
+        self.refresh_wait = not self.refresh_wait
 
         self.level = level
         self.stage_sum, self.stage_code, self.stage_bypass = stage_sum, self.code, self.bypass

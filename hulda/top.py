@@ -34,10 +34,14 @@ FIRST_EDGE = CODE_PERIOD + CLOCK_PHASE  # edge that samples codes[0]
 CLOCK_EDGE = 100e-12
 
 # SEQUENCES
-# The logic needs code 0 for SETTLE_EDGES edges after release while it forms
-# its pin products. Capture and trimmed runs open with the staircase, whose
-# first level is code 0, so that level counts toward them.
+# A trimmed run opens with SETTLE_EDGES codes of 0, while the logic's
+# refresh loads every coefficient. Capture and trimmed runs open with the
+# staircase, whose first level is code 0, so that level counts toward them.
+# The logic's synchroniser drops the first two codes after release, so a
+# bypass run opens with BYPASS_LEAD codes of 0 and its first enable edge
+# follows a code that the logic has taken.
 STARTUP_SAMPLES = logic.SETTLE_EDGES - trim.INL_PLATEAU_SAMPLES
+BYPASS_LEAD = predistorter.SYNCHRONISER_STAGES + 1
 REFERENCE_LEAD = 8
 STEP_WINDOW = 12
 STEP_LOW, STEP_HIGH = 16, trim.FULL_CODE
@@ -53,6 +57,9 @@ SIMULATOR_OPTIONS = ".option klu reltol=2e-3 abstol=1e-10 vntol=1e-5 xtrtol=7"
 # step by 0.02% of full scale, less than 20 against 10 ps did, and saved a
 # quarter of the run (short runs at tt, CPU note).
 MAX_STEP = 30e-12
+# The first enable edge is accepted up to the greatest routed clk_code to
+# enable delay that the flow bench's own row allows.
+ENABLE_WINDOW = 3.5e-9
 # The probe sits in the tree, because an extracted array is flat and its
 # devices are renumbered.
 PROBE_DEVICE = "@m.xcore.xtree.xroot_n.msky130_fd_pr__nfet_01v8[delvto]"
@@ -96,7 +103,7 @@ def trimmed_codes(mismatch):
 
 
 def reference_codes():
-    return [STEP_LOW] * REFERENCE_LEAD + [STEP_HIGH] * STEP_WINDOW
+    return [0] * BYPASS_LEAD + [STEP_LOW] * REFERENCE_LEAD + [STEP_HIGH] * STEP_WINDOW
 
 
 # DECK
@@ -228,8 +235,8 @@ def enable_delay(result, codes, vccd):
     edges = crossings(result["t"], result["enable"], vccd / 2)
     expected = FIRST_EDGE + (first + LATENCY) * CODE_PERIOD
     late = edges[edges > expected - CODE_PERIOD / 2]
-    if not len(late) or not 0 < late[0] - expected < CODE_PERIOD / 4:
-        raise BenchError(f"en0 did not rise within a quarter code period of {expected * 1e9:.3f} ns")
+    if not len(late) or not 0 < late[0] - expected < ENABLE_WINDOW:
+        raise BenchError(f"en0 did not rise within {ENABLE_WINDOW * 1e9:.1f} ns of {expected * 1e9:.3f} ns")
     return late[0] - expected
 
 

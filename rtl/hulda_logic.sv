@@ -60,10 +60,13 @@ module hulda_logic
 
     // COEFFICIENT REFRESH
     // A free-running pointer loads one tap's h with g1 and g2 into the
-    // operand registers every edge, and the edge after, the two products
-    // are written into that tap's A = h g1 and B = h g2. The operands have
-    // no reset and load during reset too, so they hold known pins by the
-    // first edge after release.
+    // operand registers every second edge, and two edges later the two
+    // products are written into that tap's A = h g1 and B = h g2 as the
+    // next operands load. The operand registers are the start of a two-cycle
+    // path, which halves the multipliers' activity too. They have no reset
+    // and load at every edge in reset, so they hold known pins at the first
+    // write, two edges after release.
+    logic        refresh_wait;                 // the products settle this edge
     logic [1:0]  pointer;
     logic [1:0]  operand_tap;
     logic [11:0] operand_h;
@@ -74,17 +77,23 @@ module hulda_logic
     assign tap_pins = '{pd_h0, pd_h1, pd_h2, pd_h3};
 
     always_ff @(posedge clk_code or negedge reset_n) begin
-        if (!reset_n)
-            pointer <= '0;
-        else
-            pointer <= pointer + 2'd1;
+        if (!reset_n) begin
+            refresh_wait <= 1'b1;
+            pointer      <= '0;
+        end else begin
+            refresh_wait <= !refresh_wait;
+            if (!refresh_wait)
+                pointer <= pointer + 2'd1;
+        end
     end
 
     always_ff @(posedge clk_code) begin
-        operand_tap <= pointer;
-        operand_h   <= tap_pins[pointer];
-        operand_g1  <= pd_g1;
-        operand_g2  <= pd_g2;
+        if (!reset_n || !refresh_wait) begin
+            operand_tap <= pointer;
+            operand_h   <= tap_pins[pointer];
+            operand_g1  <= pd_g1;
+            operand_g2  <= pd_g2;
+        end
     end
 
     logic [23:0] linear_product;               // h g1
@@ -111,7 +120,7 @@ module hulda_logic
                 linear[m] <= '0;
                 square[m] <= '0;
             end
-        end else begin
+        end else if (!refresh_wait) begin
             linear[operand_tap] <= linear_product[23:9];
             square[operand_tap] <= square_product[23:9];
         end
@@ -168,13 +177,24 @@ module hulda_logic
 
     // PAST TAPS
     // T_m(n) = 64 A_m n + B_m n^2 of the code register enters a transposed
-    // chain in carry-save form, so that each register adds one tap, and the
-    // last step resolves S = 1 - dref + T_1 + T_2 + T_3 a cycle ahead of
-    // its code.
+    // chain in carry-save form, so that each register adds one tap: 1 - dref
+    // + T_3, then T_2, then T_1, whose step resolves S = 1 - dref + T_1 + T_2
+    // + T_3 a cycle ahead of its code. Every tree takes thirteen rows: the
+    // sign constants of all three taps and the +1 of 1 - dref enter with
+    // T_3, so the chain registers hold their value plus the constants of the
+    // taps still to come. They reset to 1 plus those constants, so that the
+    // first codes after release see S = 1.
     localparam logic [31:0] TAP_CONSTANT = hulda_sign_constant(COEFFICIENT_BITS + 1, 4, 6)
                                          + hulda_sign_constant(COEFFICIENT_BITS + 1, 7, 0);
+    localparam logic [TAP_BITS-1:0] UNITY = TAP_BITS'(1) << 28;
+    localparam logic [TAP_BITS-1:0] TAP2_RESET = UNITY + TAP_BITS'(TAP_CONSTANT);
+    localparam logic [TAP_BITS-1:0] TAP3_RESET = UNITY + TAP_BITS'(2 * TAP_CONSTANT);
 
-    logic [11:0][TAP_BITS-1:0] tap_rows [1:3];
+    logic [12:0][TAP_BITS-1:0] tap_rows [1:3];
+    logic [TAP_BITS-1:0]       tap_sum [1:3];
+    logic [TAP_BITS-1:0]       tap_carry [1:3];
+    logic [TAP_BITS-1:0]       tap3_sum, tap3_carry;       // 1 - dref + T_3(n[k-1])
+    logic [TAP_BITS-1:0]       tap2_sum, tap2_carry;       // T_2(n[k-1]) + 1 - dref + T_3(n[k-2])
 
     for (genvar m = 1; m <= 3; m++) begin : tap
         hulda_booth_rows #(.VALUE_BITS(COEFFICIENT_BITS), .DIGITS(4), .WIDTH(TAP_BITS), .SHIFT(6)) linear_rows (
@@ -193,41 +213,30 @@ module hulda_logic
             .rows     (tap_rows[m][10:4])
         );
 
-        // 4096 - dref = {2'b11, ~dref} + 1, with the +1 in the constant.
-        assign tap_rows[m][11] = TAP_BITS'(m == 1 ? TAP_CONSTANT + (32'd1 << 16) : TAP_CONSTANT);
+        // 4096 - dref = {2'b11, ~dref} + 1.
+        if (m == 3) begin : reference
+            assign tap_rows[m][11] = TAP_BITS'(3 * TAP_CONSTANT + (32'd1 << 16));
+            assign tap_rows[m][12] = TAP_BITS'({2'b11, ~pd_dref}) << 16;
+        end else if (m == 2) begin : chain2
+            assign tap_rows[m][11] = tap3_sum;
+            assign tap_rows[m][12] = tap3_carry;
+        end else begin : chain1
+            assign tap_rows[m][11] = tap2_sum;
+            assign tap_rows[m][12] = tap2_carry;
+        end
+
+        hulda_compressor #(.ROWS(13), .WIDTH(TAP_BITS)) tree (
+            .rows  (tap_rows[m]),
+            .sum   (tap_sum[m]),
+            .carry (tap_carry[m])
+        );
     end
 
-    logic [TAP_BITS-1:0] reference_row;
-
-    assign reference_row = TAP_BITS'({2'b11, ~pd_dref}) << 16;
-    logic [TAP_BITS-1:0] tap3_sum, tap3_carry;             // T_3(n[k-1])
-    logic [TAP_BITS-1:0] tap2_sum, tap2_carry;             // T_2(n[k-1]) + T_3(n[k-2])
-    logic [TAP_BITS-1:0] tap3_sum_next, tap3_carry_next;
-    logic [TAP_BITS-1:0] tap2_sum_next, tap2_carry_next;
-    logic [TAP_BITS-1:0] scale_sum, scale_carry;
     logic [TAP_BITS-1:0] scale_total;
 
-    hulda_compressor #(.ROWS(12), .WIDTH(TAP_BITS)) tap3_tree (
-        .rows  (tap_rows[3]),
-        .sum   (tap3_sum_next),
-        .carry (tap3_carry_next)
-    );
-
-    hulda_compressor #(.ROWS(14), .WIDTH(TAP_BITS)) tap2_tree (
-        .rows  ({tap_rows[2], tap3_sum, tap3_carry}),
-        .sum   (tap2_sum_next),
-        .carry (tap2_carry_next)
-    );
-
-    hulda_compressor #(.ROWS(15), .WIDTH(TAP_BITS)) scale_tree (
-        .rows  ({tap_rows[1], tap2_sum, tap2_carry, reference_row}),
-        .sum   (scale_sum),
-        .carry (scale_carry)
-    );
-
     hulda_adder #(.WIDTH(TAP_BITS)) scale_adder (
-        .a     (scale_sum),
-        .b     (scale_carry),
+        .a     (tap_sum[1]),
+        .b     (tap_carry[1]),
         .total (scale_total)
     );
 
@@ -235,16 +244,16 @@ module hulda_logic
 
     always_ff @(posedge clk_code or negedge reset_n) begin
         if (!reset_n) begin
-            tap3_sum   <= '0;
+            tap3_sum   <= TAP3_RESET;
             tap3_carry <= '0;
-            tap2_sum   <= '0;
+            tap2_sum   <= TAP2_RESET;
             tap2_carry <= '0;
             scale      <= '0;
         end else begin
-            tap3_sum   <= tap3_sum_next;
-            tap3_carry <= tap3_carry_next;
-            tap2_sum   <= tap2_sum_next;
-            tap2_carry <= tap2_carry_next;
+            tap3_sum   <= tap_sum[3];
+            tap3_carry <= tap_carry[3];
+            tap2_sum   <= tap_sum[2];
+            tap2_carry <= tap_carry[2];
             scale      <= scale_total[28:14];
         end
     end

@@ -66,9 +66,10 @@ def test_full_vectors_cover_the_integration_order():
     assert late.codes[release:release + 10] != [0] * 10
 
 
-def test_retrims_fall_on_every_pointer_phase():
-    phases = {(edge - predistorter.SYNCHRONISER_STAGES) % predistorter.TAPS for edge in logic.RETRIM_EDGES}
-    assert phases == set(range(predistorter.TAPS))
+def test_retrims_fall_on_every_refresh_phase():
+    # The pointer moves every second edge, so a sweep takes eight edges.
+    phases = {(edge - predistorter.SYNCHRONISER_STAGES) % (2 * predistorter.TAPS) for edge in logic.RETRIM_EDGES}
+    assert phases == set(range(2 * predistorter.TAPS))
 
 
 def test_vectors_are_seeded():

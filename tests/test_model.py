@@ -135,10 +135,11 @@ def test_trim_on_the_model_flattens_the_step():
     envelope_model = model.Model(table, bench)
     capture_codes, capture = envelope_model.capture()
     registers = model.trim.trim(capture_codes, capture).registers
-    step = [16] * 6 + [63] * 12
+    lead = [0] * model.STARTUP_SAMPLES + [16] * 6
+    step = lead + [63] * 12
 
     def error(registers):
-        whole = envelope_model.run(step, registers).whole[6:]
+        whole = envelope_model.run(step, registers).whole[len(lead):]
         return np.max(np.abs(whole / whole[-1] - 1))
 
     assert error(model.bypass_registers()) > 0.005

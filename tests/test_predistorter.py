@@ -180,7 +180,7 @@ def test_enables_reject_range():
 # CYCLE MODEL
 
 # Zero codes after release, while the refresh loads every coefficient.
-SETTLED = [0] * 8
+SETTLED = [0] * 11
 
 
 def test_synchroniser_drops_two_codes():
@@ -189,13 +189,13 @@ def test_synchroniser_drops_two_codes():
 
 
 def test_coefficients_read_zero_until_refreshed():
-    # Tap 3 is written at edge 6. It first enters the chain at edge 7, with
-    # the code that edge 9 samples, whose level leaves at edge 11.
+    # Tap 3 is written at edge 11. It first enters the chain at edge 12, with
+    # the code that edge 14 samples, whose level leaves at edge 16.
     regs = Registers(bypass=0, g1=2047, g2=2047, h=(0, 0, 0, -2048), dref=0)
-    levels = predistorter.run([40] * 14, regs)
+    levels = predistorter.run([40] * 18, regs)
     assert levels[:4] == [0] * 4
-    assert levels[4:11] == [160] * 7
-    assert levels[11] < 160
+    assert levels[4:16] == [160] * 12
+    assert levels[16] < 160
 
 
 def test_run_known_answer():
@@ -217,17 +217,20 @@ def test_run_reset_in_the_middle():
 
 
 def test_pin_change_reaches_every_tap():
-    """A change of the pins reaches the outputs of every tap within ten edges."""
+    """A change of the pins reaches the outputs of every tap within PIN_EDGES edges."""
     rng = random.Random(9)
-    first = random_registers(rng)
-    second = random_registers(rng)
-    codes = [rng.randrange(64) for _ in range(60)]
-    for change in range(30, 34):
-        pins = [first] * change + [second] * (60 - change)
-        mixed = predistorter.run(codes, pins)
+    latest = 0
+    for _ in range(400):
+        first, second = random_registers(rng), random_registers(rng)
+        second = Registers(bypass=0, g1=second.g1, g2=second.g2, h=second.h, dref=first.dref)
+        first = Registers(bypass=0, g1=first.g1, g2=first.g2, h=first.h, dref=first.dref)
+        codes = [rng.randrange(64) for _ in range(70)]
+        change = rng.randrange(30, 38)
+        mixed = predistorter.run(codes, [first] * change + [second] * (70 - change))
         steady = predistorter.run(codes, second)
-        late = [row for row in range(60) if mixed[row] != steady[row]]
-        assert max(late, default=change) <= change + predistorter.PIN_EDGES - 1
+        late = [row for row in range(70) if mixed[row] != steady[row]]
+        latest = max(latest, max(late, default=change) - change + 1)
+    assert latest == predistorter.PIN_EDGES
 
 
 def test_run_rejects_mismatched_lists():

@@ -61,9 +61,16 @@ def test_enable_delay_known(delay):
 
 
 def test_enable_delay_refuses_late_edge():
-    result = synthetic_run(CODES, LEVELS, enable_delay=top.CODE_PERIOD / 3)
+    result = synthetic_run(CODES, LEVELS, enable_delay=top.ENABLE_WINDOW + 0.2e-9)
     with pytest.raises(top.BenchError):
         top.enable_delay(result, CODES, VCCD)
+
+
+# The routed logic at the slow corner takes up to about 2.3 ns, beyond a
+# quarter code period (2.19 ns).
+def test_enable_delay_accepts_a_slow_corner_edge():
+    result = synthetic_run(CODES, LEVELS, enable_delay=3.0e-9)
+    assert top.enable_delay(result, CODES, VCCD) == pytest.approx(3.0e-9, abs=5e-12)
 
 
 def test_enable_delay_needs_a_code():
@@ -150,7 +157,9 @@ def test_runs_hold_code_0_while_the_logic_settles(codes):
 
 
 def test_run_lengths():
-    assert len(top.capture_codes()) == 3 + 45 + 24 + 24
-    assert len(top.trimmed_codes(False)) == 3 + 45 + 6 + 12
-    assert len(top.trimmed_codes(True)) == 3 + 45
+    assert top.STARTUP_SAMPLES == 6
+    assert len(top.capture_codes()) == 6 + 45 + 24 + 24
+    assert len(top.trimmed_codes(False)) == 6 + 45 + 6 + 12
+    assert len(top.trimmed_codes(True)) == 6 + 45
+    assert top.reference_codes() == [0] * 3 + [16] * 8 + [63] * 12
     assert top.trimmed_codes(False)[-18:] == [16] * 6 + [63] * 12

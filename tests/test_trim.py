@@ -367,7 +367,7 @@ def settled_inl(case, registers):
     levels = [0.0]
     for code in trim.INL_CODES[1:]:
         envelope = synthetic_envelope([code] * 24, case)[-1]
-        y = predistorter.run([0] * 8 + [code] * 6, registers)[-1]
+        y = predistorter.run([0] * predistorter.SETTLE_EDGES + [code] * 6, registers)[-1]
         levels.append(envelope * y / (4 * code))
     return measure.inl_lsb(trim.INL_CODES, levels)
 
@@ -484,7 +484,7 @@ def test_unraised_dref_covers_and_one_lower_fails(plan, budget):
 
 def test_settled_full_code_on_quarter_step(result):
     regs = result.registers
-    played = predistorter.run([0] * 8 + [63] * 6, regs)
+    played = predistorter.run([0] * predistorter.SETTLE_EDGES + [63] * 6, regs)
     output = predistorter.settled_level(63, regs)
     assert played[-1] == round(output)
     assert abs(output - round(output)) <= 0.04
