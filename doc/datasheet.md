@@ -28,15 +28,34 @@ from a production trim that reads the output envelope.
 | clk_code | input | vccd | 114.375 MHz (LO/8), phase-locked to the LO |
 | rst_n | input | vccd | asynchronous reset, active low |
 | code[5:0] | input | vccd | amplitude code, sampled on the rising edge of clk_code |
-| pd_bypass | input | static | 1 plays y = 4 code with the same latency |
-| pd_g1, pd_g2 | input | static | supply-current polynomial, 12-bit two's complement |
-| pd_h0 to pd_h3 | input | static | supply-impedance taps, 12-bit two's complement |
-| pd_dref | input | static | reference droop, 10-bit unsigned |
+| pd_bypass | input | vccd | 1 plays y = 4 code with the same latency |
+| pd_g1, pd_g2 | input | vccd | supply-current polynomial, 12-bit two's complement |
+| pd_h0 to pd_h3 | input | vccd | supply-impedance taps, 12-bit two's complement |
+| pd_dref | input | vccd | reference droop, 10-bit unsigned |
 
-The register pins must change only while rst_n is asserted. After rst_n is
-released, code must stay 0 for the first 8 rising edges of clk_code, while
-the logic forms the products of the pins. The enables follow the code by
-two clk_code cycles.
+The register pins are launched on clk_code like the code and may change at
+any edge, also while codes stream. A change of g1, g2 or a tap reaches
+every enable within 14 rising edges of clk_code, counting the edge that
+samples it, because the logic refreshes one tap's coefficients every
+second edge. The enables follow the code by two clk_code cycles.
+
+## Timing
+
+| Signal | Requirement |
+|---|---|
+| code[5:0], pd_* | change between 0.2 and 2.2 ns after a rising edge of clk_code |
+| rst_n | asserted asynchronously, released at any time |
+| cell_en[62:0], half_en, quarter_en | change after each rising edge of clk_code, within the routed delays of the Logic section |
+
+The release of rst_n is synchronised inside the logic, and takes effect at
+the second rising edge of clk_code after rst_n rises. Codes may follow the
+release at once, and every output is known from the first edge. The logic
+takes its first code at the third edge, so the codes at the first two edges
+are not played. Reset clears the coefficients, and the refresh writes the
+last of them at the eleventh edge after rst_n rises. Codes sampled before
+then play partly trimmed levels (the first two that are taken play
+y = 4 code), so a transmitter that needs its first symbol trimmed holds
+code at 0 for eleven edges after the release.
 
 ## Registers
 
@@ -54,10 +73,12 @@ thermometer cells, y[1] the half-LSB cell and y[0] the quarter-LSB cell.
 The full-scale output therefore never exceeds the untrimmed one. The first
 order form differs from 4 n (1 - dref)/(1 - d) by at most dref^2/4.
 
-The code pins must change at most 2.2 ns after the rising edge of clk_code
-(the input delay that the logic's routed flow is timed against). In bypass
-the outputs do not depend on the products, so bypass may play codes from
-the first edge after release.
+The logic forms y = 4 n (S + T_0(n)), where S = 1 - dref plus the three
+past taps is formed a cycle ahead and truncated to units of 2^-14, and
+4 n T_0(n) = 256 A_0 n^2 + 4 B_0 n^3 with A_m = h_m g1 and B_m = h_m g2 in
+units of 2^-16. The cube is taken as 64 floor(n^3 / 64). Both cuts move y by
+at most 0.024 quarter LSB. Every sum holds its full range for any pin
+values, so nothing saturates before the clamp.
 
 ## Electrical characteristics
 

@@ -28,10 +28,16 @@ The `timing` target runs these commands from the project root:
 ```
 mkdir -p build/timing
 ln -sfn $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__ss_100C_1v60.lib build/timing/corner.lib
+ln -sfn $(FLOW_HOME)/scripts/abc_area.script build/timing/abc_area.script
 TMPDIR=/tmp yosys -q -l build/timing/yosys.log flow/timing.ys
 openroad -exit -no_init flow/timing.tcl > build/timing/timing.log 2>&1
-grep -E '^(stage|past|code|worst)' build/timing/timing.log
+grep -E '^(stage|scale|past|code|coefficients|refresh|worst)' build/timing/timing.log
 ```
+
+Since the table-free logic (its own note), synthesis maps with the flow's
+ABC area script, and the timer reads the flow's own SDC and times setup at
+ss_100C_1v60 and ss_n40C_1v60. The tables below describe the settings and
+results of the first version.
 
 Both tools exit non-zero on a missing Liberty file or netlist. The
 run takes about 2 minutes on one core.
