@@ -35,13 +35,15 @@ CLOCK_EDGE = 100e-12
 
 # SEQUENCES
 # A trimmed run opens with SETTLE_EDGES codes of 0, while the logic's
-# refresh loads every coefficient. Capture and trimmed runs open with the
-# staircase, whose first level is code 0, so that level counts toward them.
-# The logic's synchroniser drops the first two codes after release, so a
-# bypass run opens with BYPASS_LEAD codes of 0 and its first enable edge
-# follows a code that the logic has taken.
-STARTUP_SAMPLES = logic.SETTLE_EDGES - trim.INL_PLATEAU_SAMPLES
+# refresh loads every coefficient. The logic's synchroniser drops the first
+# two codes after release, so a bypass run opens with BYPASS_LEAD codes of 0
+# and its first enable edge follows a code that the logic has taken. Capture
+# and trimmed runs open with the staircase, whose first level is code 0, so
+# that level counts toward them. The capture keeps its three leading samples
+# of code 0, which the trim's studies were run with.
 BYPASS_LEAD = predistorter.SYNCHRONISER_STAGES + 1
+CAPTURE_LEAD = 3
+STARTUP_SAMPLES = logic.SETTLE_EDGES - trim.INL_PLATEAU_SAMPLES
 REFERENCE_LEAD = 8
 STEP_WINDOW = 12
 STEP_LOW, STEP_HIGH = 16, trim.FULL_CODE
@@ -95,7 +97,7 @@ def step_codes():
 
 
 def capture_codes():
-    return [0] * STARTUP_SAMPLES + list(trim.capture_plan().codes)
+    return [0] * CAPTURE_LEAD + list(trim.capture_plan().codes)
 
 
 def trimmed_codes(mismatch):
@@ -346,7 +348,7 @@ def main():
     capture = results["capture"]
     amplitudes, starts, delay = envelopes(capture, runs["capture"], vccd)
     tester, _, _ = envelopes(capture, runs["capture"], vccd, TESTER_SKIP_CYCLES)
-    plan = slice(STARTUP_SAMPLES, None)
+    plan = slice(CAPTURE_LEAD, None)
     write_capture(folder, runs["capture"][plan], tester[plan])
     try:
         trimmed_result = trim.trim(runs["capture"][plan], tester[plan])

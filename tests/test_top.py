@@ -150,15 +150,22 @@ def test_plateau_levels_first_and_last():
 
 
 # RUN SEQUENCES
-@pytest.mark.parametrize("codes", [top.capture_codes(), top.trimmed_codes(False), top.trimmed_codes(True)])
-def test_runs_hold_code_0_while_the_logic_settles(codes):
+# Trimmed runs wait for every coefficient, and bypass runs only for the
+# synchroniser, before their first nonzero code.
+@pytest.mark.parametrize("codes, zeros", [
+    (top.capture_codes(), top.BYPASS_LEAD),
+    (top.reference_codes(), top.BYPASS_LEAD),
+    (top.trimmed_codes(False), top.logic.SETTLE_EDGES),
+    (top.trimmed_codes(True), top.logic.SETTLE_EDGES),
+])
+def test_runs_hold_code_0_while_the_logic_settles(codes, zeros):
     first = next(index for index, code in enumerate(codes) if code != 0)
-    assert first >= top.logic.SETTLE_EDGES
+    assert first >= zeros
 
 
 def test_run_lengths():
     assert top.STARTUP_SAMPLES == 6
-    assert len(top.capture_codes()) == 6 + 45 + 24 + 24
+    assert len(top.capture_codes()) == 3 + 45 + 24 + 24
     assert len(top.trimmed_codes(False)) == 6 + 45 + 6 + 12
     assert len(top.trimmed_codes(True)) == 6 + 45
     assert top.reference_codes() == [0] * 3 + [16] * 8 + [63] * 12
