@@ -25,11 +25,12 @@ CUBE_SHIFT = 6         # n^3 table entries are floor(n^3 / 64)
 LEVEL_SHIFT = 20       # Y to quarter LSB
 LEVEL_BITS = 30
 SYNCHRONISER_STAGES = 2
-# Edges from release until every coefficient is loaded and a code can play
-# trimmed: two of the synchroniser, one of the refresh's wait and four taps
-# of two edges.
+# Codes of 0 after rst_n rises until every coefficient is loaded, so that
+# the next code plays trimmed: two edges of the synchroniser, one of the
+# refresh's wait and four taps of two edges, the last written at the
+# twelfth edge.
 SETTLE_EDGES = 11
-# A pin change sampled at edge e reaches every enable by edge e + 14: up to
+# A pin change sampled at edge e is on every enable from edge e + 14: up to
 # seven edges until the pointer loads its tap, two to the coefficient
 # register, then tap 3's way through the chain, the scale and the two
 # stages.
@@ -231,6 +232,8 @@ class Logic:
             level = min(max(self.stage_sum >> LEVEL_SHIFT, 0), full_level)
 
         stage_sum = level_sum(self.code, self.scale, a[0], b[0]) + (1 << (LEVEL_SHIFT - 1))
+        if not -(1 << (LEVEL_BITS - 1)) <= stage_sum < 1 << (LEVEL_BITS - 1):
+            raise ValueError(f"level sum {stage_sum} is outside the {LEVEL_BITS} bits that the logic holds")
         scale_value = scale(tap_term(a[1], b[1], self.code) + self.tap2)
         tap2 = tap_term(a[2], b[2], self.code) + self.tap3
         tap3 = reference(regs.dref) + tap_term(a[3], b[3], self.code)

@@ -38,7 +38,7 @@ module hulda_logic
     // Tap sums run modulo 2^29 in units of 2^-28, which holds
     // 1 - dref + the past taps (0.018 to 1.74) for any pin values. The level
     // sum Y runs modulo 2^30 in units of 2^-20 of a quarter LSB and spans
-    // -62 to 499 quarter LSB.
+    // -57 to 499 quarter LSB.
     localparam int TAP_BITS = 29;
     localparam int LEVEL_BITS = 30;
     localparam int COEFFICIENT_BITS = 15;
@@ -319,7 +319,7 @@ module hulda_logic
 
     // STAGE 2: ROUND, CLAMP AND DECODE
     logic [LEVEL_BITS-1:0] level_total;
-    logic signed [9:0]     rounded;            // y before the clamp, -62 to 499
+    logic signed [9:0]     rounded;            // y before the clamp, -57 to 499
     logic [7:0]            full_level;         // 4 n
     logic [7:0]            level;
 

@@ -210,14 +210,19 @@ def test_late_trim_needs_the_free_running_refresh(tmp_path):
     _require_icarus()
     once = tmp_path / "hulda_logic_once.sv"
     text = logic.RTL_SOURCES[0].read_text()
-    sweep = "            pointer <= pointer + 2'd1;"
-    assert text.count(sweep) == 1
-    once.write_text(text.replace("logic [1:0]  pointer;", "logic [1:0]  pointer;\n    logic        swept;")
-                    .replace(sweep, "            if (!swept)\n                pointer <= pointer + 2'd1;")
-                    .replace("    always_ff @(posedge clk_code) begin\n        operand_tap <= pointer;",
-                             "    always_ff @(posedge clk_code or negedge reset_n)\n"
-                             "        if (!reset_n) swept <= 1'b0; else if (pointer == 2'd3) swept <= 1'b1;\n\n"
-                             "    always_ff @(posedge clk_code) begin\n        operand_tap <= pointer;"))
+    edits = [
+        ("    logic [1:0]  pointer;\n", "    logic [1:0]  pointer;\n    logic        swept;\n"),
+        ("            if (!refresh_wait)\n                pointer <= pointer + 2'd1;\n",
+         "            if (!refresh_wait && !swept)\n                pointer <= pointer + 2'd1;\n"),
+        ("    always_ff @(posedge clk_code) begin\n        if (!reset_n || !refresh_wait) begin\n",
+         "    always_ff @(posedge clk_code or negedge reset_n)\n"
+         "        if (!reset_n) swept <= 1'b0; else if (!refresh_wait && pointer == 2'd3) swept <= 1'b1;\n\n"
+         "    always_ff @(posedge clk_code) begin\n        if (!reset_n || !refresh_wait) begin\n"),
+    ]
+    for old, new in edits:
+        assert text.count(old) == 1, old
+        text = text.replace(old, new)
+    once.write_text(text)
     rng = random.Random(2)
     parts = [logic.late_trim_segment("late", logic.TRIMMED, rng, 10)]
     lines, origins = logic.vector_lines(parts)

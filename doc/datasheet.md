@@ -34,9 +34,9 @@ from a production trim that reads the output envelope.
 | pd_dref | input | vccd | reference droop, 10-bit unsigned |
 
 The register pins are launched on clk_code like the code and may change at
-any edge, also while codes stream. A change of g1, g2 or a tap reaches
-every enable within 14 rising edges of clk_code, counting the edge that
-samples it, because the logic refreshes one tap's coefficients every
+any edge, also while codes stream. A change of g1, g2 or a tap that a
+rising edge of clk_code samples is on every enable from the fourteenth
+edge after it, because the logic refreshes one tap's coefficients every
 second edge. The enables follow the code by two clk_code cycles.
 
 ## Timing
@@ -52,10 +52,10 @@ the second rising edge of clk_code after rst_n rises. Codes may follow the
 release at once, and every output is known from the first edge. The logic
 takes its first code at the third edge, so the codes at the first two edges
 are not played. Reset clears the coefficients, and the refresh writes the
-last of them at the eleventh edge after rst_n rises. Codes sampled before
-then play partly trimmed levels (the first two that are taken play
-y = 4 code), so a transmitter that needs its first symbol trimmed holds
-code at 0 for eleven edges after the release.
+last of them at the twelfth edge after rst_n rises. Codes sampled before
+then play partly trimmed levels (the first code taken plays y = 4 code),
+so a transmitter that needs its first symbol trimmed holds code at 0 for
+the first eleven edges after the release.
 
 ## Registers
 

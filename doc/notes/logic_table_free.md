@@ -15,8 +15,9 @@ coefficient registers and evaluates every tap each cycle from Booth rows.
   registers every second edge. Two edges later the two Booth multipliers'
   products are written into that tap's A = (h g1) >> 9 and B = (h g2) >> 9,
   as the next operands load. The operand-to-coefficient paths carry a
-  two-cycle exception in the SDC. Every coefficient is loaded 11 edges after
-  release, and a pin change reaches every enable within 14 edges
+  two-cycle exception in the SDC. The last coefficient is written at the
+  twelfth edge after rst_n rises, so trimmed runs open with eleven codes of
+  0. A pin change sampled at edge e is on every enable from edge e + 14
   (`PIN_EDGES` in the model, checked over 400 random pin changes).
 - The code register also holds n^2 and floor(n^3 / 64) from constant tables
   of the code pins, so only the Booth encoding lies ahead of the row
@@ -32,8 +33,9 @@ coefficient registers and evaluates every tap each cycle from Booth rows.
 
 The ranges hold for any pin values, so nothing saturates. 1 - dref plus the
 past taps lies between 0.018 and 1.74 (29 bits, a hand calculation with
-|T_m| below 2^26), and Y between -62 and 499 quarter LSB (30 bits). The model
-checks both ranges on every edge, and the logic bench plays full-range pin
+|T_m| below 2^26), and Y between -56.4 and 498.6 quarter LSB (30 bits, the
+bound over every reachable register state). The model checks both ranges
+on every edge, and the logic bench plays full-range pin
 sets. The cube table's floor moves y by at most 0.008 quarter LSB, and the
 truncation of S by at most 0.016 quarter LSB at code 63.
 
