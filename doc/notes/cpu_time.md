@@ -185,3 +185,51 @@ A second CI run, on commit 4ea6806 (the same design with the top bench's
 seconds renamed), took 49 minutes with the same figures: the flow build
 35.9 minutes, the captures 1759 to 1895 seconds and the trimmed runs 527
 to 719 seconds of wall time.
+
+## Runs side by side, tried and not taken
+
+A corner's chain is the capture (96 samples, beside the stiff reference),
+the trim and the trimmed run (66 samples). We tried the capture as two
+segments cut where the bursts begin, and the trimmed run as a staircase run
+beside a step run, each segment replaying the ten samples before its cut
+(87 ns, over five time constants of the regulator's 16 ns tail). On the
+trim's synthetic cases the joined capture equalled one run's to 1e-15 and
+gave the same pins, and on the envelope model with the bench network's
+whole tail it moved by 8.3e-6 of full scale. With five samples of history
+the budget droop's joined capture moved by 1.8e-4, and with none its
+predicted step error rose from 0.21% to 2.0%.
+
+The top bench at tt (`signoff sim signoff/hulda.toml top --corner tt
+--samples 0`, commit a7ace79 and a branch with the split runs, 4 to 10
+other processes on 8 cores) gave:
+
+| Figure | One run each | Side by side |
+|---|---|---|
+| pout_dbm (bypass) | 6.5448 (6.6502) | 6.5452 (6.6500) |
+| inl_lsb (bypass) | 0.25905 (0.10626) | 0.25905 (0.10626) |
+| step_pct (bypass) | 0.17336 (0.72105) | 0.17824 (0.71857) |
+| Bench wall time | 32.5 minutes | 22.9 minutes |
+| Bench CPU time | 2130 s | 2599 s |
+| Whole-circuit time simulated | 1.70 us | 2.09 us |
+
+The step error moved by as much as a rerun of the old trimmed run shifted
+by two code periods moved it (-0.0026 %FS), which is the simulator's own
+noise at reltol 2e-3. The chain is 30% shorter, but CI runs eight chains
+on eight cores, so it is bound by the whole-circuit work, which the
+replayed histories raise by 15%. A schedule calculation calibrated on the
+CI run of 068230c (not a run) gives 47 minutes for the top bench with the
+split runs against 44 without, and 49 and 57 minutes with 8 and 6 tokens
+instead of 10. The split was not taken, because it costs CPU time on every
+machine and wall time on this one. `make top` alone would gain 10 minutes.
+
+CI at 30 minutes needs the whole-circuit work near 9 us, against 13.3 us.
+Eight captures hold 7.0 us of it. On the budget droop with envelope noise
+of 1e-4 of full scale over capture seeds 1 to 20, the predicted step error
+stayed at 0.209% and the settled INL at 0.148 LSB with 24, 12 or 8 random
+codes in the capture (a study of the trim's synthetic cases). Eight random
+codes would save about 1.1 us, once a transistor run shows the figures
+unchanged; it has not been run.
+
+The model bench now runs its decap runs ahead of its table run instead of
+beside it, so that it holds one ngspice process a token; the decap runs took
+1.1 s at tt.
