@@ -54,13 +54,14 @@ lorx: extract
 	$(SIGNOFF) sim signoff/hulda.toml lorx_startup lorx_loop --corner tt,slow,fast
 
 # LOGIC FLOW
-# The stock OpenROAD flow of the logic, as the flow bench runs it. CI stops
-# detailed routing after its first iteration; ROUTE_ITERATIONS=64 gives the
-# router its own limit. flow-build reruns the flow only when the RTL or one
-# of the flow's own files is newer than the last complete build with the
-# same limit, whose last step writes its stamp.
-ROUTE_ITERATIONS ?= 0
-FLOW_SOURCES := rtl/hulda_logic.sv $(addprefix flow/,config.mk fastroute.tcl hulda_logic.sdc report.tcl run.sh)
+# The stock OpenROAD flow of the logic with its routed reports, as the flow
+# bench runs it. ROUTE_ITERATIONS=0 stops detailed routing after its first
+# iteration for a quicker development route. flow-build reruns the flow only
+# when the RTL or one of the flow's own files is newer than the last complete
+# build with the same limit, whose last step writes its stamp.
+ROUTE_ITERATIONS ?= 64
+FLOW_SOURCES := rtl/hulda_logic.sv tb/hulda_logic_power.sv hulda/flow.py hulda/logic.py \
+	$(addprefix flow/,config.mk fastroute.tcl hulda_logic.sdc annotation.tcl report.tcl power.tcl run.sh)
 FLOW_DONE := build/flow/done.$(ROUTE_ITERATIONS)
 $(FLOW_DONE): $(FLOW_SOURCES)
 	ROUTE_ITERATIONS=$(ROUTE_ITERATIONS) flow/run.sh

@@ -16,11 +16,14 @@ export SYNTH_ARGS = -noabc
 export ADDER_MAP_FILE :=
 
 # CORNERS
-# Timing repair and reports run at both corners. Synthesis keeps the
+# Setup is repaired at both 1.6 V corners, since the cells are slower cold
+# at that supply, and hold at both 1.95 V corners. Synthesis keeps the
 # platform's typical library.
-export CORNERS        = slow fast
+export CORNERS        = slow cold fast hot
 export SLOW_LIB_FILES = $(LIBERTY_DIR)/sky130_fd_sc_hd__ss_100C_1v60.lib
+export COLD_LIB_FILES = $(LIBERTY_DIR)/sky130_fd_sc_hd__ss_n40C_1v60.lib
 export FAST_LIB_FILES = $(LIBERTY_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
+export HOT_LIB_FILES  = $(LIBERTY_DIR)/sky130_fd_sc_hd__ff_100C_1v95.lib
 
 # FLOORPLAN AND PLACEMENT
 export CORE_UTILIZATION = 30
@@ -28,14 +31,11 @@ export PLACE_DENSITY    = 0.45
 export FASTROUTE_TCL    = $(FLOW_DIR)fastroute.tcl
 
 # DETAILED ROUTE
-# With the router's own limit the route converges to no violation in nine
-# iterations, but detailed routing alone takes about 39 minutes on 4 cores,
-# which CI can't hold beside the whole-circuit runs. The bench therefore
-# stops after the first iteration, numbered 0, and the violations left are
-# its figure. `make flow ROUTE_ITERATIONS=64` runs the full route. With the
-# cap, the flow's antenna repair would reroute the repaired nets with the
-# same single iteration and add violations, so it runs only without the cap.
-ROUTE_ITERATIONS ?= 0
+# The router runs to its own limit and the antenna repair follows. A
+# development route may stop after the first iteration (ROUTE_ITERATIONS=0).
+# The antenna repair is then skipped, because each reroute after it would
+# be a single iteration as well and add violations.
+ROUTE_ITERATIONS ?= 64
 export DETAILED_ROUTE_END_ITERATION = $(ROUTE_ITERATIONS)
 ifeq ($(ROUTE_ITERATIONS),0)
 export SKIP_ANTENNA_REPAIR_POST_DRT = 1

@@ -3,6 +3,12 @@ create_clock -name clk_code -period 8.743 [get_ports clk_code]
 set_timing_derate -early 0.95
 set_timing_derate -late 1.05
 
+# LIMITS
+# The kit's Liberty sets no fanout limit, so the flow's repair and the
+# routed fanout count take this one. It lies above the clock tree's leaf
+# clusters and leaves the wide selects to the slew and capacitance limits.
+set_max_fanout 32 [current_design]
+
 # INPUTS
 # Every input comes from a flip-flop on clk_code outside the block, with a
 # quarter period for its clock-to-output delay and route. The trim pins
