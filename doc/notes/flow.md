@@ -2,23 +2,72 @@
 
 hulda_logic goes through the stock OpenROAD flow (ORFS) on sky130hd, from
 Yosys synthesis to detailed route, by flow/run.sh with flow/config.mk. The
-flow repairs timing at two corners, slow (ss_100C_1v60) and fast
-(ff_n40C_1v95), against flow/hulda_logic.sdc: clk_code at 8.743 ns, 5%
-early and late derate, 2.2 ns maximum and 0.2 ns minimum input delay on every
-input, 4.37 ns output delay and 10 fF on every enable. flow/report.tcl then
-reads the routed database, extracts it with OpenRCX and the platform's rules,
-and reports each corner alone. `python3 -m hulda.flow build/flow` turns the
-reports into the bench's figures.
+constraints are in flow/hulda_logic.sdc: clk_code at 8.743 ns, 5% early and
+late derate, a fanout limit of 32, 2.2 ns maximum and 0.2 ns minimum input
+delay on every input, 4.37 ns output delay and 10 fF on every enable. The
+flow repairs setup and hold with four Liberty corners loaded, so its repair
+works on the worst of them for each check. The detailed router runs to its
+own limit and the antenna repair follows it.
+
+| Corner | Liberty | Used for |
+|---|---|---|
+| slow | ss_100C_1v60 | setup and hold, the locked row flow_slack_slow |
+| cold | ss_n40C_1v60 | setup and hold; it binds setup, because the cells are slower cold at 1.6 V |
+| fast | ff_n40C_1v95 | setup and hold, the locked row flow_slack_fast |
+| hot | ff_100C_1v95 | setup and hold |
+| typical | tt_025C_1v80 | enable delays and power (report only) |
+
+After the route, flow/report.tcl loads the five corners and the routed
+database, extracts it with OpenRCX and the platform's rules, writes the SPEF
+and reads it back into every corner. Extraction alone leaves the timer on its
+wire estimates. The rules hold a single RC model, so one SPEF serves all
+corners. The script prints the timer's annotation report, writes the routed
+netlist without taps, fill and decap, and prints one line a figure.
+flow/power.tcl then times the netlist at typical on the same SPEF with the
+activity of a gate-level run (below). `python3 -m hulda.flow build/flow`
+turns the reports into the bench's figures.
 
 | Figure | Source |
 |---|---|
-| violations | markers in the detailed router's DRC report, plus nets that check_antennas finds on the routed layout |
-| slack_slow_ns, slack_fast_ns | the worse of setup and hold at that corner, extracted, propagated clock |
-| cells, area_um2 | logic cells of the routed layout (no taps, fill, decap or antenna diodes) |
-| runtime_min | wall time of the flow itself, without the report |
+| violations | markers in the detailed router's DRC report, nets that check_antennas finds, and the pins over the slew, capacitance and fanout limits (report_check_types), each also printed alone |
+| slack_slow_ns, slack_cold_ns, slack_fast_ns, slack_hot_ns | the worse of setup and hold (recovery and removal included) at that corner, on the SPEF, propagated clock |
+| enable_min_tt_ns, enable_max_tt_ns, and the same for slow and fast | the earliest and latest arrival at the 65 enables (cell_en[62:0], half_en, quarter_en) from the clk_code pin, through the clock tree, on the SPEF, with the SDC's derate, at tt_025C_1v80, ss_n40C_1v60 and ff_100C_1v95 |
+| enable_min_ns, enable_max_ns | the least and greatest of those over the three corners |
+| logic_power_mw | vccd power at tt_025C_1v80 (report_power), with its clock-tree, register and combinational parts |
+| cells, flip_flops, area_um2 | logic cells of the routed layout (no taps, fill, decap or antenna diodes) |
+| runtime_min, report_min | wall time of the flow to the end of routing, and of the reports and the gate-level run |
 
-A missing report, a line that can't be read and a DRC line outside a
-violation stop the bench with an error, so nothing prints as zero.
+The bench stops with an error, and prints no figure, on a missing or
+garbled report, on a driver with a net that the SPEF does not annotate, on
+a slack that is not finite or not below the clock period (sta::worst_slack
+returns 1e+39 when no path is constrained), on an enable missing at a
+corner, on a pin without activity from the dump, on an unknown value in the
+dump, and on power groups that do not add up. Unannotated drivers without a
+net (the clock tree's dummy loads and the spare output of a tie cell) are
+listed by the report script and counted as unconnected_drivers.
+
+## Activity and power
+
+The power run simulates the routed netlist itself, in Icarus on the kit's
+cell models, and dumps every cell pin. We chose this over the inputs'
+activity propagated by the timer, because the propagation treats the inputs
+of every gate as independent. The carry-save trees and the Booth selects
+see strongly correlated bits, and the refresh multipliers switch every edge
+whatever the code does. The gates have no delay in the models, so the dump
+holds no glitches, and the combinational part is low by their share.
+
+| Stimulus | Value |
+|---|---|
+| clk_code | 114.375 MHz (8.743 ns, half period 4.3715 ns on a 100 fs grid) |
+| rst_n | low for 16 edges, then released |
+| trim pins | static from time 0 at hulda.logic.trimmed_registers(920, -260, (640, 470, 310, 160)): g1 920, g2 -260, h 640 470 310 160, dref 126 |
+| code | 0 through reset and for 16 edges after release, then 400 codes of hulda.logic.code_stream with seed 1, one a falling edge |
+| dump window | the 400 code periods, opened and closed on falling edges |
+
+FUNCTIONAL leaves out the models' timing checks, and UNIT_DELAY gives each
+flip-flop 1 ns from clock to Q, so that the zero-delay clock tree cannot race
+the data. The testbench (tb/hulda_logic_power.sv) counts the cycles and any
+unknown enable, and the bench rejects a dump with any x or z value.
 
 ## Settings
 
@@ -27,17 +76,27 @@ violation stop the bench with an error, so nothing prints as zero.
 | SYNTH_HDL_FRONTEND | slang | the RTL is SystemVerilog |
 | SYNTH_ARGS | -noabc | Yosys's own abc pass turns the prefix adders into ripple chains |
 | ADDER_MAP_FILE | empty | see the second failure below |
-| CORNERS | slow fast | with SLOW_LIB_FILES and FAST_LIB_FILES from the PDK |
+| CORNERS | slow cold fast hot | with SLOW_, COLD_, FAST_ and HOT_LIB_FILES from the PDK |
 | CORE_UTILIZATION, PLACE_DENSITY | 30, 0.45 | run 6; run 7's cell padding cost 0.13 ns of setup at the slow corner |
 | FASTROUTE_TCL | flow/fastroute.tcl | global routing keeps 50% of met1 and 30% of met2 free, 20% above |
-| DETAILED_ROUTE_END_ITERATION | 0 (ROUTE_ITERATIONS) | the bench stops after the router's first iteration, so that it ends within CI's time, and the violations left are its figure; `make flow ROUTE_ITERATIONS=64` lifts the cap |
+| DETAILED_ROUTE_END_ITERATION | 64 (ROUTE_ITERATIONS) | the router's own limit; `make flow-build ROUTE_ITERATIONS=0` stops it after its first iteration for a quicker development route, and then skips the antenna repair (see the CI section) |
 | HOLD_SLACK_MARGIN, SETUP_SLACK_MARGIN | 0.15, 0.05 ns | |
 | OR_SEED | 1 | |
 | NUM_CORES | 4 unless set | |
 
 TMPDIR is set to /tmp in the script, because abc hangs in a long TMPDIR.
 
+The Liberty of sky130_fd_sc_hd sets no fanout limit, so the SDC sets 32.
+Without it the fanout count has nothing to count against, and run 9 left
+placement buffers with up to 140 loads. 32 lies above the clock tree's leaf
+clusters (at most 16 sinks in run 10).
+
 ## Failures on the way
+
+Runs 1 to 8 were made on the first logic, whose per-tap lookup tables took
+about 15,000 routed cells. The flow then had two corners, slow and fast, and
+the report timed the extraction without writing and reading back the SPEF,
+so its slack kept the wire estimates (see run 9).
 
 Runs 1 to 5 used 3 cores on a machine shared with ngspice runs, and runs 6
 and 7 used 4. A run that could no longer close was stopped, so some have no
@@ -210,33 +269,76 @@ held back by 0.99 in global routing) gave the same 6,831 violations after
 the first iteration, so the detailed router did not take li1 up in that
 setting. It was stopped there.
 
+## Four corners, the SPEF and power (run 9)
+
+Run 9 was a development route of the first logic (RTL of a7ace79) with the
+four-corner configuration, the router stopped after its first iteration
+(ROUTE_ITERATIONS=0), on 4 cores beside two other jobs. The timing repair
+after global routing was still at -1.30 ns at the cold corner (381
+endpoints) after 8 minutes, because the first logic does not close there, so
+it was stopped and global and detailed routing were rerun from the clock
+tree with SKIP_INCREMENTAL_REPAIR=1. That setting served this run only. The
+report scripts were then run on its routed database.
+
+| Figure | Run 9 |
+|---|---|
+| violations | 6,934: 6,861 DRC, 18 antenna nets, 5 slew, 1 capacitance and 49 fanout violators |
+| slack_slow_ns | -0.260 (setup; hold +0.509) |
+| slack_cold_ns | -0.945 (setup; hold +0.352) |
+| slack_fast_ns | +0.187 (hold; setup +3.301) |
+| slack_hot_ns | +0.182 (hold; setup +3.273) |
+| annotation | every driver with a net annotated; 149 unannotated drivers without a net |
+| enable delays tt, slow, fast | 1.365 to 1.584, 2.786 to 3.213, 0.943 to 1.100 ns |
+| logic_power_mw | 20.98: clock tree 8.12, registers 7.28, combinational 5.59 |
+| cells, flip-flops, area | 16,008, 1,464, 134,732 um2 |
+| report_min | 1.4 (report 80 s, gate-level run 13 s, power 12 s) |
+
+The fanout violators are counted against the limit of 32 that the SDC gained
+after this run's repair, so the repair had not seen it. The slack is not
+comparable with runs 1 to 8, since this route skipped the repair after
+global routing.
+
+Failures met on the way:
+
+- **The fanout count crashed the timer.** sta::max_fanout_violation_count
+  stopped OpenROAD with signal 11 when it was called first. It now follows
+  report_check_types, and the counts ran clean.
+- **149 unannotated drivers.** All were outputs without a net: the Y or X
+  pin of the clock tree's dummy loads (clkload) and the LO pin of a tie cell.
+  No extraction annotates them. flow/annotation.tcl prints the timer's
+  report and then each listed pin that has no net, and the bench fails on
+  any other unannotated or partially unannotated driver.
+- **Placement buffers drove up to 140 loads.** The Liberty sets no fanout
+  limit, so the repair never split them and the count had no limit. The SDC
+  now sets 32.
+- **Only the ports took activity from a dump of the nets.** In a trial on a
+  small counter, read_vcd annotated 16 of 121 pins, because it matches cell
+  pins. The testbench now dumps one level into the cells, and all 53,200
+  pins of run 9 took their activity from the dump.
+- **The half period was rounded.** 4.3715 ns on the cell models' 1 ps grid
+  runs as 4.372 ns. The power testbench now has a 100 fs grid.
+
 ## The bench as CI runs it
 
-CI runs run 6's floorplan with the detailed router stopped after its first
-iteration, since the full route of run 8 does not fit in CI's time. With
-the cap, the flow's antenna repair is skipped (SKIP_ANTENNA_REPAIR_POST_DRT),
-because each reroute after it is a single iteration as well: on commit
-cfe127f it took the 6,831 violations of the first iteration to 12,457,
-17,932 and finally 17,544, and added about 8 minutes.
+CI runs the full route: `make flow-build` with ROUTE_ITERATIONS at its
+default of 64, then the routed report and the power run. Runs 1 to 8 stopped
+the router after its first iteration in CI, and skipped the antenna repair
+with it, because each reroute after a repair is a single iteration as well:
+on commit cfe127f it took the 6,831 violations of the first iteration to
+12,457, 17,932 and finally 17,544, and added about 8 minutes. The same skip
+still applies to a development route with ROUTE_ITERATIONS=0.
 
 The build is the make target flow-build, which reruns flow/run.sh only when
-the RTL or one of the flow's own files in flow/ is newer than the stamp of
-the last complete build with the same ROUTE_ITERATIONS. .ci/run starts it in the background
-before the tests, and the bench (flow/bench.sh) takes the same lock and
-make target, so it waits for that build and reads it. signoff starts the
-benches in the order of the rows, which put the flow behind the eight top
-runs and the model runs in the CI run of 2cb0463.
+the RTL, one of the flow's own files, the power testbench or the Python that
+writes its stimulus is newer than the stamp of the last complete build with
+the same ROUTE_ITERATIONS. .ci/run starts it in the background before the
+tests, and the bench (flow/bench.sh) takes the same lock and make target, so
+it waits for that build and reads it. signoff starts the benches in the order
+of the rows, which put the flow behind the eight top runs and the model runs
+in the CI run of 2cb0463.
 
-The CI run of commit 068230c printed:
-
-| Figure | Value |
-|---|---|
-| violations | 6,841 (6,831 in the router's DRC report, 10 antenna nets) |
-| slack_slow_ns | +0.312 (hold; setup +0.664) |
-| slack_fast_ns | +0.173 (hold; setup +3.541) |
-| cells, area | 14,947 cells, 127,530 um2 |
-| runtime | 35.8 minutes on 4 cores, beside the whole-circuit runs |
-
-The slack is extracted from the capped route, whose shorts and spacing
-faults OpenRCX reads as they are, and it equals the full route's of run 8.
-flow_violations stays in the pending list.
+The CI run of commit 068230c, on the first logic with the capped route and
+without the SPEF read back, printed 6,841 violations (6,831 in the router's
+DRC report, 10 antenna nets), slack_slow_ns +0.312 (hold; setup +0.664),
+slack_fast_ns +0.173 (hold; setup +3.541), 14,947 cells and 127,530 um2 in
+35.8 minutes on 4 cores beside the whole-circuit runs.
