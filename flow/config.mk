@@ -16,9 +16,9 @@ export SYNTH_ARGS = -noabc
 export ADDER_MAP_FILE :=
 
 # CORNERS
-# Setup is repaired at both 1.6 V corners, since the cells are slower cold
-# at that supply, and hold at both 1.95 V corners. Synthesis keeps the
-# platform's typical library.
+# The repair works on the worst of the four corners for each check. Setup
+# binds at 1.6 V, where the cells are slower cold, and hold at 1.95 V.
+# Synthesis keeps the platform's typical library.
 export CORNERS        = slow cold fast hot
 export SLOW_LIB_FILES = $(LIBERTY_DIR)/sky130_fd_sc_hd__ss_100C_1v60.lib
 export COLD_LIB_FILES = $(LIBERTY_DIR)/sky130_fd_sc_hd__ss_n40C_1v60.lib

@@ -4,8 +4,8 @@ set work $::env(FLOW_WORK)
 source [file dirname [info script]]/annotation.tcl
 
 # CORNERS
-# Setup is judged at slow and cold, hold at fast and hot. The enable delays
-# are taken at the Liberty nearest each analog corner (tt, slow, fast).
+# Setup and hold are reported at the four corners of the flow, and the
+# enable delays at the Liberty nearest each analog corner (tt, slow, fast).
 set libraries {
     slow    ss_100C_1v60
     cold    ss_n40C_1v60
