@@ -318,6 +318,65 @@ Failures met on the way:
 - **The half period was rounded.** 4.3715 ns on the cell models' 1 ps grid
   runs as 4.372 ns. The power testbench now has a 100 fs grid.
 
+## The table-free logic (run 10)
+
+Run 10 was the first route of the table-free logic (RTL of 0483d64, merged
+at 9c0b7d4), started with `make flow-build` (full route) on 4 cores beside
+two other jobs. Synthesis gave 12,219 cells, and the floorplan held 9,496
+instances. The logic misses both 1.6 V corners by several ns, so the
+repair took most of the time: 9.9 minutes after the clock tree (-3.90 ns
+left at cold, scale[12]) and 14.7 minutes after global routing (-4.25 ns
+left at cold, 336 endpoints, RSZ-0062).
+
+The detailed router then fell from 3,055 violations after its first
+iteration (numbered 0) to 1,147, 1,005, 200 and 22, and stayed at 20 after
+iterations 5 to 20, by then about a minute an iteration. All 20
+were met3 spacing between an enable or rst_n pin on the right edge and VDD.
+pdngen places a met4 stripe on the core's right edge (x 489.10 to
+490.70 um), and its via stacks down to each met1 rail leave met3 pads of
+489.11 to 490.69 um, which the route from the side pins (met3, from
+490.99 um at the edge) cannot clear. At that rate the remaining 43
+iterations would have taken about 45 minutes, so the run was stopped and
+the detailed route rerun from the global route with ROUTE_ITERATIONS=8,
+which keeps the antenna repair. It reached the same 20 after the fourth
+iteration. The antenna repair then found and repaired 5 antenna
+violations, and its reroute, capped at 8 iterations as well, left 40
+violations of the same kind and no antenna net.
+
+| Figure | Run 10 |
+|---|---|
+| violations | 45: 40 DRC (met3 spacing to VDD at the right edge), 0 antenna nets, 4 slew, 1 capacitance and 0 fanout violators |
+| slack_slow_ns | -2.399 (setup, code_square[7] to scale[14]; hold +0.334) |
+| slack_cold_ns | -3.897 (setup, code_now[3] to scale[14]; hold +0.145) |
+| slack_fast_ns | +0.173 (removal at cell_en[10] after the reset synchroniser; setup +3.442) |
+| slack_hot_ns | +0.198 (hold; setup +3.413) |
+| annotation | every driver with a net annotated; 54 unannotated drivers without a net |
+| enable delays tt, slow, fast | 1.153 to 1.383, 2.353 to 2.797, 0.795 to 0.960 ns |
+| enable_max_ns | 2.797 (row at 3.5 ns) |
+| logic_power_mw | 14.95: clock tree 2.44, registers 2.37, combinational 10.14 (row at 10 mW) |
+| cells, flip-flops, area | 12,535, 440, 106,353 um2 |
+| runtime_min | 49.6, the sum of the stage times with the rerun detailed route (16.9 minutes); the stopped 64-iteration route had taken 19 minutes more |
+| report_min | 1.0 |
+
+The slack and power figures are from this route, on the SPEF. The route was
+stopped short of the router's own limit, so flow_violations is not yet
+judged on a full route, but the 20 violations that it left had not changed
+in 16 iterations.
+
+Two fixes are open and neither has been run:
+
+- **The edge stripe.** A core margin of a few um (CORE_MARGIN) would keep
+  the side pins clear of the stripe's via pads, or the pins could be kept
+  off that stretch of the edge. Run 8 converged on the first logic's larger
+  die, whose stripe positions were not looked at.
+- **Setup and power are in the RTL.** The worst setup paths at both 1.6 V
+  corners end at scale[14], 3.9 ns over at cold after the flow's repair.
+  The combinational part of the power (10.1 mW) is two thirds of the
+  total. It includes the two refresh multipliers, which switch every edge
+  on static pins, but their share has not been measured. The budget's
+  estimate for a compact logic with free-running refresh was 8.4 to
+  11.9 mW, with pacing or gating the refresh as the lever.
+
 ## The bench as CI runs it
 
 CI runs the full route: `make flow-build` with ROUTE_ITERATIONS at its
