@@ -48,15 +48,18 @@ pins, registers, trim procedure and application circuit.
 |---|---|---|---|
 | Mismatches against the bit-exact model (Icarus) | 0 | 0 | met |
 | Outputs unknown after reset (Icarus) | 0 | 0 | met |
-| Routing violations after the stock flow | 6,841 in CI (router stopped after its first iteration); none after the full route (run 8 of the flow note) | 0 | missed in CI, pending |
-| Worst slack at ss_100C_1v60, 5% derate | +0.312 ns (hold; setup +0.664) | at least 0 | met, the same on the capped and the full route |
-| Worst slack at ff_n40C_1v95, 5% derate | +0.173 ns (hold; setup +3.541) | at least 0 | met, the same on the capped and the full route |
+| Routing violations after the stock flow (DRC, antenna, slew, capacitance, fanout) | 45 (40 DRC, 4 slew, 1 capacitance; run 10 of the flow note, router rerun to 8 iterations) | 0 | missed, pending |
+| Worst slack at ss_100C_1v60, 5% derate, on the SPEF | -2.399 ns (setup) | at least 0 | missed, pending |
+| Worst slack at ss_n40C_1v60, 5% derate, on the SPEF | -3.897 ns (setup) | at least 0 | missed, pending |
+| Worst slack at ff_n40C_1v95, 5% derate, on the SPEF | +0.173 ns (removal) | at least 0 | met |
+| Worst slack at ff_100C_1v95, 5% derate, on the SPEF | +0.198 ns (hold) | at least 0 | met |
+| Latest clk_code-to-enable delay (tt, ss_n40C_1v60 and ff_100C_1v95 Liberty) | 2.797 ns | at most 3.5 ns | met |
+| Logic power on vccd at tt, trimmed code stream | 14.95 mW | at most 10 mW | missed, pending |
 
-Every row of the specification is met except the routing violations of
-the logic's flow, which stand in `signoff/pending`. The full route
-converges to no violation in nine iterations, but the flow then takes
-about 54 minutes on 4 cores, so the CI bench stops the router after its
-first iteration, and its slack is read on that capped route. The stretch
+Every row of the specification is met except the logic's routing
+violations, its setup slack at both 1.6 V corners and its power, which
+stand in `signoff/pending` with the table-free logic's first route (run 10
+of the flow note). The stretch
 row (step error cut at least 3 at tt) is met at every corner. Four planted
 faults are caught: the receiver's feedback on the wrong node
 (lorx_startup), a floating dummy top plate (LVS), the logic's full-scale
@@ -92,7 +95,7 @@ minutes on 8 cores. Other targets:
 | `make model` | The model bench at typical: block tables, decap runs, trim on the model, AM run, full-code transistor run |
 | `make model-records` | The longer model records at typical: 64-code AM-AM and AM-PM, a 64-period AM spectrum, the trim over 20 capture seeds |
 | `make mismatch` | 30 mismatch samples of the array alone |
-| `make flow` | The logic's stock OpenROAD flow with the router stopped after its first iteration, as CI runs it, and its figures; `make flow ROUTE_ITERATIONS=64` runs the full route (about 54 minutes on 4 cores) |
+| `make flow` | The logic's stock OpenROAD flow with the full route, its SPEF-timed report and gate-level power run, as CI runs it, and its figures; `make flow-build ROUTE_ITERATIONS=0` stops the router after its first iteration for a quicker development route |
 | `make timing` | A pre-layout synthesis and timing run of the logic at ss_100C_1v60 |
 | `make layout`, `make extract` | The array's GDS, and its extraction for the whole-circuit benches |
 | `make plots` | The datasheet plots, from the model and top runs that `signoff run` leaves |
