@@ -15,6 +15,12 @@ export SYNTH_HDL_FRONTEND = slang
 export SYNTH_ARGS = -noabc
 export ADDER_MAP_FILE :=
 
+# The flow's area script for ABC builds the carry-save trees from nand2 and
+# xor2 cells, which are faster at 1.6 V than the maj3 and xor3 cells that
+# its speed script picks (make timing: +0.911 against -2.583 ns at
+# ss_n40C_1v60 before layout).
+export ABC_AREA = 1
+
 # CORNERS
 # The repair works on the worst of the four corners for each check. Setup
 # binds at 1.6 V, where the cells are slower cold, and hold at 1.95 V.
@@ -28,6 +34,11 @@ export HOT_LIB_FILES  = $(LIBERTY_DIR)/sky130_fd_sc_hd__ff_100C_1v95.lib
 # FLOORPLAN AND PLACEMENT
 export CORE_UTILIZATION = 30
 export PLACE_DENSITY    = 0.45
+
+# A core margin of 4 um keeps the side pins' met3 routes clear of the via
+# pads of the VDD stripe on the core's edge, where the default of 1 um left
+# 40 spacing faults (run 10 of the flow note).
+export CORE_MARGIN = 4
 export FASTROUTE_TCL    = $(FLOW_DIR)fastroute.tcl
 
 # DETAILED ROUTE
