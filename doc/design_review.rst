@@ -4,7 +4,10 @@ Design review
 The plan was reviewed against the requirements alone, by reviewers who had no
 part in it, the first circuit was reviewed as built (rows 8 to 16), and so
 were the trim (rows 17 to 20) and the logic's registered products (rows 21
-to 24). Each
+to 24). Rows 26 to 34 take the findings of the review of the drawn array,
+the logic and the release documents that concern the logic, its flow and
+CI (findings 17 to 20, 27, 28, 31, 33 and 34 there), and rows 35 to 39 the
+review of the table-free logic as built. Each
 finding below has a failing case that was worked through the plan or the
 circuit, and the fix that the design now carries. The last column names what
 covers the fix in this project. Where that is a figure not yet met, the row
@@ -244,9 +247,8 @@ stands in ``signoff/pending``.
        clk_code edges after release (6 are needed). Continuous reloading
        was not taken, because the RTL was held fixed while its routed flow
        was being closed.
-     - The logic bench's vector writer checks the contract
-       (``contract_errors``), and ``tests/test_logic_bench.py``:
-       ``test_tables_ready_from_the_seventh_edge``.
+     - Superseded by row 28: the table-free logic refreshes its
+       coefficients from the pins at any time, and the contract is gone.
    * - 22
      - Review of the logic's registered products. The reset test ran the
        clock during reset, where the registers without reset are already
@@ -255,8 +257,9 @@ stands in ``signoff/pending``.
        releases rst_n.
      - minor
      - The reset test also runs with no edge in reset.
-     - The ``logic_reset`` row. ``tests/test_logic_bench.py``:
-       ``test_reset_without_edges_finds_an_early_load``.
+     - The ``logic_reset`` row, which still runs both kinds of reset.
+       ``tests/test_logic_bench.py``:
+       ``test_check_bench_finds_a_missing_synchroniser``.
    * - 23
      - Review of the logic's registered products. The code pins now feed
        the current tap's lookup and tree ahead of the code register, so
@@ -273,7 +276,11 @@ stands in ``signoff/pending``.
        bypass does not read the products.
      - low
      - The contract exempts bypass, in the logic bench and the datasheet.
+       The table-free logic has no such contract, and bypass runs open
+       with three codes of 0 for its synchroniser.
      - The ``step_error`` row's reference run.
+       ``tests/test_top.py``:
+       ``test_runs_hold_code_0_while_the_logic_settles``.
    * - 25
      - The INL staircase levels were shortened from six samples to four to
        cut whole-circuit CPU time (the burst plateaus of finding 7 stay at
@@ -296,4 +303,146 @@ stands in ``signoff/pending``.
        ``test_staircase_inl_reads_settled_inl``. ``tests/test_top.py``:
        ``test_runs_hold_code_0_while_the_logic_settles``. The ``inl`` and
        ``inl_mismatch`` rows.
-
+   * - 26
+     - Finding 17: flow/report.tcl ran extract_parasitics but never wrote
+       and read back the SPEF, so the timer kept its estimates. The capped
+       route (6,841 violations) and the full route printed the same four
+       slack figures to the digit.
+     - serious
+     - The report writes the SPEF of the extraction and reads it back into
+       each corner, prints the annotation report, and fails on a driver
+       with a net that is not annotated, on a slack that is not finite or
+       not below the period, and counts slew, capacitance and fanout
+       violators with the routing violations.
+     - ``tests/test_flow.py``. The ``flow_violations``,
+       ``flow_slack_slow`` and ``flow_slack_fast`` rows.
+   * - 27
+     - Finding 18: the logic held 1,466 flip-flops, about 1,300 of them in
+       per-tap tables, and about 15,000 routed cells, and the detailed
+       router needed about 39 minutes on 4 cores.
+     - serious
+     - Eight coefficient registers and Booth rows of every tap each cycle,
+       with no per-tap tables: 445 flip-flops and 14,063 cells by
+       ``make timing`` with the flow's area script. The cells miss the aim
+       of 8,000, because the mappings with fewer cells miss the cold
+       corner (table-free logic note).
+     - ``make timing``. ``logic:cells`` in ``signoff/pending``.
+   * - 28
+     - Finding 19: a trim written 10 edges after release, with rst_n high,
+       was never applied, and 256 of 298 samples differed from the trimmed
+       model.
+     - serious
+     - A free-running refresh writes one tap's A and B every second edge
+       from the pins, so a pin change is on every enable from the
+       fourteenth edge after it. The logic bench writes trims after
+       release while codes stream, retrims at each of the eight refresh
+       phases, toggles bypass and redraws the pins at random edges.
+     - The ``logic_bench`` row. ``tests/test_logic_bench.py``:
+       ``test_late_trim_needs_the_free_running_refresh``.
+       ``tests/test_predistorter.py``:
+       ``test_pin_change_reaches_every_tap``.
+   * - 29
+     - Finding 20: the supply-power row reads the vdd source only, and the
+       routed logic drew about 13 mW on vccd, which no row counted.
+     - serious
+     - The flow bench simulates the routed netlist in Icarus with a
+       fixed-seed trimmed code stream and reports its vccd power at tt on
+       the SPEF. A row of the project's own holds it at 10 mW. The refresh
+       is paced to every second edge, which halves its multipliers'
+       activity.
+     - The ``logic_power`` row.
+   * - 30
+     - Finding 27: CI took 58 minutes and 286 CPU-minutes on 8 cores with
+       a load near 30.
+     - minor
+     - The model bench holds one ngspice process a token. Runs of a chain
+       side by side were tried and not taken: they shorten a chain by 30%
+       but raise the whole-circuit work by 15%, which binds CI on eight
+       cores (CPU note).
+     - The CI time recorded at each landing.
+   * - 31
+     - Finding 28: the locked slow corner runs the logic at -40 C and 1.6 V,
+       where the cells are 10 to 35% slower than at 100 C, but the flow
+       repaired and timed setup at ss_100C_1v60 only.
+     - serious
+     - The flow repairs and times setup at ss_100C_1v60 and ss_n40C_1v60
+       and hold at ff_n40C_1v95 and ff_100C_1v95, and ``make timing``
+       times both slow corners.
+     - The ``flow_slack_cold`` and ``flow_slack_hot`` rows.
+   * - 32
+     - Finding 31: coefficients with a refresh pointer that has no reset
+       start unknown in Icarus, and so would every enable.
+     - serious
+     - rst_n clears the pointer, the coefficients, the code history and
+       the outputs through a synchroniser. The operands have no reset and
+       load at every edge in reset, which the synchroniser's two edges
+       guarantee before the first write.
+     - The ``logic_reset`` row, with and without edges in reset and with a
+       trim written after release.
+   * - 33
+     - Finding 33: the top bench accepted the first enable edge only within
+       a quarter code period (2.186 ns); trim pins were untimed; the
+       refresh's power was estimated at 8.4 to 11.9 mW; the scale's range
+       did not fit a 6 x 10 product; a pin change needs nine edges, not
+       eight.
+     - moderate
+     - The guard is 3.5 ns, the window that the flow row holds. The pins
+       are timed as the code. The refresh is paced. Every sum holds its
+       full range (1 - dref plus the past taps between 0.018 and 1.74, y
+       between -56.4 and 498.6 quarter LSB), so nothing saturates. The
+       pacing makes the pin-change latency fourteen edges, stated in the
+       datasheet.
+     - ``tests/test_top.py``: ``test_enable_delay_accepts_a_slow_corner_edge``.
+       ``tests/test_predistorter.py``:
+       ``test_full_range_pins_stay_in_range``. The limit cases of the logic
+       bench.
+   * - 34
+     - Finding 34: a table-free logic with the scale formed in stage 1 and
+       then multiplied by the code missed ss_n40C_1v60 by 0.96 ns before
+       layout.
+     - serious
+     - y = 4 n S + 256 A_0 n^2 + 4 B_0 n^3 in one tree, with S formed a
+       cycle ahead. Before layout this met both slow corners only with the
+       flow's area script (+1.603 and +0.911 ns); the cycle that forms S
+       holds a tree and a 29-bit adder and binds.
+     - ``make timing``. The ``flow_slack_slow`` and ``flow_slack_cold``
+       rows.
+   * - 35
+     - Review of the table-free logic as built, by a reviewer with no part
+       in it. A pin change sampled at edge e reached every enable only from
+       edge e + 14, and the datasheet said within 14 edges counting e.
+     - moderate
+     - The datasheet and the model state e + 14.
+     - ``tests/test_predistorter.py``: ``test_pin_change_reaches_every_tap``.
+   * - 36
+     - Same review. Comments gave y a range of -64 to 523 quarter LSB,
+       which the 10-bit rounded level could not hold. The bound over every
+       reachable state is -56.4 to 498.6.
+     - minor
+     - Comments and the logic note state the computed range.
+     - None beyond the range check of row 37.
+   * - 37
+     - Same review. The cycle model checked the scale's range on every edge
+       but not the level sum's. With the level width set to 20 bits in a
+       copy, run() returned 252 where output_code raised.
+     - minor
+     - The cycle model checks the level sum's 30 bits on every edge.
+     - ``tests/test_predistorter.py``: ``test_full_range_pins_stay_in_range``.
+   * - 38
+     - Same review. The one-sweep mutant of the late-trim test matched no
+       text in the RTL, so its pointer stayed unknown and the test passed
+       on a frozen pointer.
+     - minor
+     - Every edit of the mutant must match exactly once, and it now stops
+       after one sweep.
+     - ``tests/test_logic_bench.py``:
+       ``test_late_trim_needs_the_free_running_refresh``.
+   * - 39
+     - Same review. The datasheet said the refresh writes the last
+       coefficient at the eleventh edge after rst_n rises (it is the
+       twelfth) and that the first two codes taken play 4 code (only the
+       first does, since A_0 is written before the second reaches stage 1).
+     - minor
+     - The datasheet's reset paragraph is corrected.
+     - ``tests/test_predistorter.py``:
+       ``test_coefficients_read_zero_until_refreshed``.
