@@ -11,7 +11,7 @@ read_spef $work/hulda_logic.spef
 report_annotation
 
 # ACTIVITY
-read_vcd -scope hulda_logic_power/dut $work/power/activity.vcd
+read_vcd -scope hulda_logic_power/dut $work/$::env(POWER_FOLDER)/activity.vcd
 report_activity_annotation -report_unannotated
 
 # POWER

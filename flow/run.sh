@@ -35,15 +35,21 @@ openroad -exit -no_init -threads "$NUM_CORES" "$root/flow/report.tcl" > report.l
 # ACTIVITY AND POWER
 # The routed netlist runs in Icarus on the kit's cell models. FUNCTIONAL
 # drops their timing checks, and UNIT_DELAY gives each flip-flop 1 ns from
-# clock to Q, so that the zero-delay clock tree cannot race the data.
-(cd "$root" && python3 -m hulda.flow --write-stimulus "$work/power/stimulus.txt")
+# clock to Q, so that the zero-delay clock tree cannot race the data. The
+# seeded code stream gives the power row's figure, and a run at code 63 the
+# logic's share of the supply power at full code.
 iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#1 -s hulda_logic_power -o power/power.vvp \
     "$cells/primitives.v" "$cells/sky130_fd_sc_hd.v" hulda_logic.v "$root/tb/hulda_logic_power.sv" \
     > power/compile.log 2>&1 || fail power/compile.log "gate-level compile failed"
-timeout 1800 vvp -n power/power.vvp +stimulus=power/stimulus.txt +vcd=power/activity.vcd \
-    > power/simulation.log 2>&1 || fail power/simulation.log "gate-level simulation failed"
-openroad -exit -no_init -threads "$NUM_CORES" "$root/flow/power.tcl" > power.log 2>&1 ||
-    fail power.log "power report failed"
+for run in power power_full_code; do
+    mkdir -p "$run"
+    option=$([ "$run" = power ] || echo --full-code)
+    (cd "$root" && python3 -m hulda.flow --write-stimulus "$work/$run/stimulus.txt" $option)
+    timeout 1800 vvp -n power/power.vvp +stimulus="$run/stimulus.txt" +vcd="$run/activity.vcd" \
+        > "$run/simulation.log" 2>&1 || fail "$run/simulation.log" "gate-level simulation failed"
+    POWER_FOLDER=$run openroad -exit -no_init -threads "$NUM_CORES" "$root/flow/power.tcl" > "$run.log" 2>&1 ||
+        fail "$run.log" "power report failed"
+done
 
 printf 'runtime_s %d\nreport_s %d\n' $(( routed - start )) $(( $(date +%s) - routed )) > runtime.txt
 

@@ -13,6 +13,9 @@ SIMULATION_LOG = "power/simulation.log"
 ACTIVITY = "power/activity.vcd"
 STIMULUS = "power/stimulus.txt"
 RUNTIME = "runtime.txt"
+# The second power run holds code 63, where the supply-power row is read.
+FULL_CODE_FOLDER = "power_full_code"
+FULL_CODE_POWER_REPORT = "power_full_code.log"
 
 TIMING_CORNERS = ("slow", "cold", "fast", "hot")
 ENABLE_CORNERS = ("tt", "slow", "fast")     # analog corners, at tt_025C_1v80, ss_n40C_1v60, ff_100C_1v95
@@ -190,12 +193,19 @@ def read_enable_delays(path):
 
 # LOGIC POWER
 
-def write_stimulus(path, seed=POWER_SEED, length=POWER_CODES):
-    """Pins of the trimmed set on the first line, then one code a line, in hex."""
+def write_stimulus(path, seed=POWER_SEED, length=POWER_CODES, full_code=False):
+    """Pins of the trimmed set on the first line, then one code a line, in hex.
+
+    full_code plays code 0 while the logic loads its coefficients and code
+    63 after it, instead of the seeded stream.
+    """
     from hulda import logic
 
     regs = logic.trimmed_registers(POWER_TRIM["g1"], POWER_TRIM["g2"], POWER_TRIM["h"])
-    codes = logic.code_stream(random.Random(seed), length)
+    if full_code:
+        codes = [0] * logic.SETTLE_EDGES + [63] * (length - logic.SETTLE_EDGES)
+    else:
+        codes = logic.code_stream(random.Random(seed), length)
     pins = logic.pin_values(regs)
     lines = [" ".join(f"{value:x}" for value in pins)] + [f"{code:x}" for code in codes]
     Path(path).parent.mkdir(parents=True, exist_ok=True)
@@ -287,12 +297,17 @@ def figures(work):
     check_slack(report, routed)
     enables = read_enable_delays(report)
 
-    check_simulation(work / SIMULATION_LOG)
-    unknown = count_unknown_values(work / ACTIVITY)
-    if unknown:
-        raise FlowReportError(f"{work / ACTIVITY}: {unknown} changes to an unknown value")
-    check_annotation(work / POWER_REPORT)
-    power = read_power(work / POWER_REPORT)
+    power = {}
+    for folder, report, suffix in (("power", POWER_REPORT, ""),
+                                   (FULL_CODE_FOLDER, FULL_CODE_POWER_REPORT, "_full_code")):
+        check_simulation(work / folder / "simulation.log")
+        activity = work / folder / "activity.vcd"
+        unknown = count_unknown_values(activity)
+        if unknown:
+            raise FlowReportError(f"{activity}: {unknown} changes to an unknown value")
+        check_annotation(work / report)
+        power.update({name.replace("logic_power", f"logic_power{suffix}"): value
+                      for name, value in read_power(work / report).items()})
 
     runtime = read_figures(work / RUNTIME, ("runtime_s", "report_s"))
     drc = count_drc_violations(work / DRC_REPORT)
@@ -327,9 +342,10 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m hulda.flow")
     parser.add_argument("work", nargs="?", help="the flow's work folder (build/flow)")
     parser.add_argument("--write-stimulus", metavar="FILE", help="write the activity run's stimulus and stop")
+    parser.add_argument("--full-code", action="store_true", help="with --write-stimulus, hold code 63")
     arguments = parser.parse_args(argv)
     if arguments.write_stimulus:
-        write_stimulus(arguments.write_stimulus)
+        write_stimulus(arguments.write_stimulus, full_code=arguments.full_code)
         return 0
     if not arguments.work:
         parser.error("the work folder is needed")

@@ -268,6 +268,38 @@ def test_simulation_log_must_be_complete(work, old, new, message):
         flow.figures(work)
 
 
+def test_full_code_stimulus_holds_code_63(tmp_path):
+    path = tmp_path / "stimulus.txt"
+    flow.write_stimulus(path, full_code=True)
+    lines = path.read_text().splitlines()
+    flow.write_stimulus(tmp_path / "stream.txt")
+    assert lines[0] == (tmp_path / "stream.txt").read_text().splitlines()[0]
+    codes = [int(line, 16) for line in lines[1:]]
+    assert codes == [0] * logic.SETTLE_EDGES + [63] * (flow.POWER_CODES - logic.SETTLE_EDGES)
+
+
+# The full-code run is read from its own report and folder.
+def test_full_code_power_is_its_own(work):
+    report = work / flow.FULL_CODE_POWER_REPORT
+    _edit(report, "Clock                1.000000e-03 1.500000e-03 0.000000e+00 2.500000e-03",
+          "Clock                5.000000e-04 1.500000e-03 0.000000e+00 2.000000e-03")
+    _edit(report, "Total                2.700000e-03 3.350000e-03 0.000000e+00 6.050000e-03",
+          "Total                2.200000e-03 3.350000e-03 0.000000e+00 5.550000e-03")
+    found = flow.figures(work)
+    assert found["logic_power_mw"] == pytest.approx(6.05)
+    assert found["logic_power_full_code_mw"] == pytest.approx(5.55)
+    assert found["logic_power_full_code_clock_mw"] == pytest.approx(2.0)
+    assert found["logic_power_clock_mw"] == pytest.approx(2.5)
+
+
+@pytest.mark.parametrize("name", [flow.FULL_CODE_POWER_REPORT, flow.FULL_CODE_FOLDER + "/simulation.log",
+                                  flow.FULL_CODE_FOLDER + "/activity.vcd"])
+def test_missing_full_code_run_fails(work, name):
+    (work / name).unlink()
+    with pytest.raises(FlowReportError):
+        flow.figures(work)
+
+
 def test_stimulus_is_trimmed_and_fixed(tmp_path):
     path = tmp_path / "stimulus.txt"
     flow.write_stimulus(path)

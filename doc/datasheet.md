@@ -110,27 +110,32 @@ runs at the same corner. Corners: tt (27 C, 1.8 V), slow (ss, -40 C,
 ## Logic
 
 hulda_logic is synthesised by Yosys and placed and routed by the stock
-OpenROAD flow on sky130_fd_sc_hd at 30% utilisation, timed at ss_100C_1v60
-and ff_n40C_1v95 with 5% derate against clk_code at 8.743 ns.
+OpenROAD flow on sky130_fd_sc_hd at 30% utilisation, with setup repaired and
+timed at ss_100C_1v60 and ss_n40C_1v60 and hold at ff_n40C_1v95 and
+ff_100C_1v95, with 5% derate against clk_code at 8.743 ns, on the SPEF of
+its routed layout. The figures are from run 11 of the flow note (RTL of
+c9e2fdf, 33.4 minutes on 4 cores).
 
 | Figure | Value | Limit |
 |---|---|---|
-| Mismatches against the bit-exact model (16,438 cycles, Icarus) | 0 | 0 |
-| Outputs unknown after reset, with and without clk_code edges in reset | 0 | 0 |
-| Cells, area | 14,947 cells, 127,530 um2 | |
-| Worst slack at ss_100C_1v60 | +0.312 ns (hold; setup +0.664 ns) | at least 0 |
-| Worst slack at ff_n40C_1v95 | +0.173 ns (hold; setup +3.541 ns) | at least 0 |
-| Routing violations, router stopped after its first iteration (CI) | 6,841 (6,831 DRC, 10 antenna nets) | 0 |
-| Routing violations, full route (run 8 of the flow note) | 0 | 0 |
-| Flow run time in CI, capped route | 35.8 minutes on 4 cores beside the analog benches | |
-| Flow run time, full route (run 8) | about 54 minutes on 4 cores | |
+| Mismatches against the bit-exact model (15,996 cycles, Icarus) | 0 | 0 |
+| Outputs unknown after reset, with and without clk_code edges in reset, and with a trim written after release | 0 | 0 |
+| Cells, flip-flops, area | 16,404 cells, 443 flip-flops, 99,891 um2 | |
+| Routing violations (DRC, antenna, slew, capacitance, fanout) | 0 | 0 |
+| Worst slack at ss_100C_1v60 | +0.405 ns (hold; setup +0.505 ns) | at least 0 |
+| Worst slack at ss_n40C_1v60 | +0.082 ns (setup; hold +0.280 ns) | at least 0 |
+| Worst slack at ff_n40C_1v95 | +0.191 ns (hold; setup +3.441 ns) | at least 0 |
+| Worst slack at ff_100C_1v95 | +0.203 ns (hold; setup +3.407 ns) | at least 0 |
+| clk_code to enable, tt_025C_1v80 | 1.162 to 1.383 ns | |
+| clk_code to enable, ss_n40C_1v60 | 2.384 to 2.795 ns | at most 3.5 ns |
+| clk_code to enable, ff_100C_1v95 | 0.801 to 0.966 ns | |
+| vccd power at tt, seeded code stream (400 codes across the full range) | 13.14 mW (clock tree 2.77, registers 2.40, combinational 7.98) | at most 10 mW, missed |
+| vccd power at tt, code 63 | 6.08 mW (clock tree 2.77, registers 2.13, combinational 1.19) | |
 
-The full route converges to no violation in nine iterations, and its
-slack is the same as the capped route's to the digits printed. It takes
-too long for CI beside the whole-circuit runs, so the flow bench stops the
-router after its first iteration and reads the slack on that route, whose
-violations are mostly met1 shorts and spacing. The routed layout is not a
-release view until the full route runs in CI.
+The power figures come from a zero-delay gate-level run of the routed
+netlist, so they leave glitch power out. At full code and tt the macro
+draws 14.55 mW on vdd (the top bench at tt on commit 93f7c84) and 6.08 mW
+on vccd, 20.6 mW in all against the specification's 30 mW.
 
 ## Trim
 

@@ -377,6 +377,50 @@ Two fixes are open and neither has been run:
   estimate for a compact logic with free-running refresh was 8.4 to
   11.9 mW, with pacing or gating the refresh as the lever.
 
+## The table-free logic closed (run 11)
+
+Run 11 routed the logic as it now stands (RTL of c9e2fdf: the carry-save
+tap chain with thirteen-row trees, the refresh every second edge on a
+two-cycle path), with two changes to the flow: the area script for ABC
+(ABC_AREA), which met both 1.6 V corners before layout in `make timing`,
+and a core margin of 4 um (CORE_MARGIN), which keeps the side pins' met3
+routes clear of the edge stripe's via pads. It ran `make flow-build` on 4
+cores with one or two ngspice runs beside it.
+
+Synthesis gave 16,453 cells and the repair after the clock tree left
+-0.148 ns against its margins. The repair after global routing took 10.1
+minutes and left -0.48 ns on the global route's estimates, at tap3_carry
+and scale. The detailed router fell from 4,115 violations after its first
+iteration to 1,689, 1,657, 330, 21, 1 and 0, and the antenna repair's
+reroute from 326 to 0, in 12.5 minutes. On the SPEF every corner met.
+
+| Figure | Run 11 |
+|---|---|
+| violations | 0: 0 DRC, 0 antenna nets, 0 slew, 0 capacitance and 0 fanout violators |
+| slack_slow_ns | +0.405 (hold; setup +0.505) |
+| slack_cold_ns | +0.082 (setup; hold +0.280) |
+| slack_fast_ns | +0.191 (hold; setup +3.441) |
+| slack_hot_ns | +0.203 (hold; setup +3.407) |
+| annotation | every driver with a net annotated; 53 unannotated drivers without a net |
+| enable delays tt, slow, fast | 1.162 to 1.383, 2.384 to 2.795, 0.801 to 0.966 ns |
+| enable_max_ns | 2.795 (row at 3.5 ns) |
+| logic_power_mw, seeded code stream | 13.14: clock tree 2.77, registers 2.40, combinational 7.98 (row at 10 mW) |
+| logic_power_full_code_mw, code 63 | 6.08: clock tree 2.77, registers 2.13, combinational 1.19 |
+| cells, flip-flops, area | 16,404, 443, 99,891 um2 |
+| runtime_min | 33.4 on 4 cores (aim 15) |
+| report_min | 0.8 |
+
+The full-code power run was added to the bench after this route, and was
+run by hand on its netlist with the bench's own stimulus and power script;
+CI runs both. The estimates after global routing were 0.5 ns more
+pessimistic at cold than the SPEF.
+
+The power row is missed. The seeded stream jumps across the full code
+range, so every Booth row and tree switches on most edges, and that
+combinational part (8 mW) is the one that a full-code or slowly moving code
+does not pay. The zero-delay gate-level run leaves glitch power out, so the
+figures are low by that share.
+
 ## The bench as CI runs it
 
 CI runs the full route: `make flow-build` with ROUTE_ITERATIONS at its

@@ -71,7 +71,9 @@ varied. Setup slack is given at ss_100C_1v60 and at ss_n40C_1v60.
 
 The cell count misses the aim of 8,000 and stands in `signoff/pending`. The
 cells are small (nand2 and inverters make 53% of them), and the flip-flops
-are 445 against 1,466.
+are 445 against 1,466. Routed with the same mapping (run 11 of the flow
+note) the logic met every corner on the SPEF, +0.082 ns at ss_n40C_1v60
+the least, with no routing violation, 16,404 cells and 99,891 um2.
 
 ## Bench
 
