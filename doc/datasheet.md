@@ -41,11 +41,11 @@ second edge. The enables follow the code by two clk_code cycles.
 
 ## Timing
 
-| Signal | Requirement |
-|---|---|
-| code[5:0], pd_* | change between 0.2 and 2.2 ns after a rising edge of clk_code |
-| rst_n | asserted asynchronously, released at any time |
-| cell_en[62:0], half_en, quarter_en | change after each rising edge of clk_code, within the routed delays of the Logic section |
+| Signal | Setup to the rising edge of clk_code | Hold after it | Note |
+|---|---|---|---|
+| code[5:0], pd_* | 6.54 ns | 0.2 ns | launched on clk_code, valid from 2.2 ns after the launching edge |
+| rst_n | none | none | asserted asynchronously, released at any time |
+| cell_en[62:0], half_en, quarter_en | | | change after each rising edge of clk_code, within the routed delays of the Logic section |
 
 The release of rst_n is synchronised inside the logic, and takes effect at
 the second rising edge of clk_code after rst_n rises. Codes may follow the
