@@ -20,8 +20,8 @@ fits from the output envelope.
 
 ## Results
 
-Figures from the CI run of commit 068230c (`bash .ci/run` in a clean clone
-with an empty HOME, 2026-12-20, 8 cores, 51 minutes). Trimmed figures come
+Figures from the CI run of commit 387a9cd (`bash .ci/run` in a clean clone
+with an empty HOME, 2026-12-21, 8 cores, 68 minutes). Trimmed figures come
 first, with bypass in parentheses. "Extracted array" marks whole-circuit
 runs with the array as extracted and the receiver, tree and decoupling as
 schematics. The datasheet (`doc/datasheet.md`) has the same table with the
@@ -34,10 +34,10 @@ pins, registers, trim procedure and application circuit.
 | Supply power at full code | trimmed (bypass) | at most 30 mW | 14.6 (14.6) mW |  |  | extracted array |
 | Static INL, nine codes | trimmed (bypass) | at most 0.8 LSB | 0.26 (0.11) LSB | 0.32 (0.21) LSB | 0.22 (0.12) LSB | extracted array |
 | Static INL under mismatch | 5 samples at tt, trimmed (bypass) | at most 0.8 LSB | 0.25 to 0.27 (0.10 to 0.12) LSB |  |  | extracted array |
-| Step error, 16 to 63 | largest sample, trimmed (bypass) | at most 0.6 %FS | 0.173 (0.721) %FS | 0.168 (1.080) %FS | 0.242 (0.812) %FS | extracted array |
-| Step error cut | bypass over trimmed | at least 3 (stretch, tt) | 4.2 | 6.4 | 3.4 | extracted array |
+| Step error, 16 to 63 | largest sample, trimmed (bypass) | at most 0.6 %FS | 0.169 (0.720) %FS | 0.168 (1.069) %FS | 0.242 (0.812) %FS | extracted array |
+| Step error cut | bypass over trimmed | at least 3 (stretch, tt) | 4.2 | 6.4 | 3.3 | extracted array |
 | Enable-to-LO phase | at the NAND inputs |  | 272 deg | 239 deg | 288 deg | extracted array |
-| AM second harmonic | 1 MHz AM, 80% depth, trimmed (bypass) | at most -36 dBc | -67.5 (-49.6) dBc | -57.7 (-53.2) dBc | -66.5 (-50.0) dBc | model |
+| AM second harmonic | 1 MHz AM, 80% depth, trimmed (bypass) | at most -36 dBc | -67.3 (-49.6) dBc | -58.0 (-53.2) dBc | -66.5 (-50.0) dBc | model |
 | Model against transistors | full-code envelope, trimmed | at most 3 % | 1.33 % | 1.84 % | 0.95 % | model, extracted array |
 | Full-code envelope at the load | model / transistors, trimmed |  | 0.6801 / 0.6711 V | 0.6311 / 0.6197 V | 0.7143 / 0.7076 V | model, extracted array |
 | Decoupling | C at 10 MHz, ESR | at least 270 pF at tt | 300.0 pF, 0.070 ohm | 300.2 pF, 0.066 ohm | 300.1 pF, 0.073 ohm | schematic |
@@ -58,11 +58,10 @@ pins, registers, trim procedure and application circuit.
 | Logic power on vccd at tt, code 63 | 6.08 mW | | |
 | Cells, flip-flops (routed) | 16,404, 443 | under 8,000, under 450 | cells missed, pending |
 
-The logic figures are from run 11 of the flow note (the RTL of c9e2fdf,
-`make flow-build` on 4 cores, 33.4 minutes), and the whole-circuit rows
-above from the CI run named there. At full code and tt the macro draws
-14.55 mW on vdd (the top bench at tt on commit 93f7c84, the same logic and
-array as now) and 6.08 mW on vccd, 20.6 mW in all against 30 mW.
+The logic figures are from the same CI run, whose flow build read the same
+figures as run 11 of the flow note to the last digit. At full code and tt
+the macro draws 14.55 mW on vdd and 6.08 mW on vccd in that run, 20.6 mW in
+all against 30 mW.
 
 Every row of the specification is met. The logic's power with the seeded
 code stream, its cell count and the CI time stand in `signoff/pending`
@@ -94,8 +93,8 @@ make test    # unit tests of the trim, model, measurements, logic bench, flow re
 `make top` takes about 35 minutes on two cores and exits non-zero while a
 row that it judges is missed. `bash .ci/run` runs the tests, extracts the
 array, starts the logic's flow in the background and runs `signoff run` on
-each configuration in `signoff/`, then prints `signoff/pending`. It took 51
-minutes on 8 cores. Other targets:
+each configuration in `signoff/`, then prints `signoff/pending`. It took 68
+minutes and about 390 CPU-minutes on 8 cores. Other targets:
 
 | Target | What it runs |
 |---|---|

@@ -82,8 +82,8 @@ values, so nothing saturates before the clamp.
 
 ## Electrical characteristics
 
-Figures from the CI run of commit 068230c (`bash .ci/run` in a clean clone
-with an empty HOME, 8 cores, 2026-12-20, 51 minutes). Trimmed figures come first, with
+Figures from the CI run of commit 387a9cd (`bash .ci/run` in a clean clone
+with an empty HOME, 8 cores, 2026-12-21, 68 minutes). Trimmed figures come first, with
 bypass in parentheses. "Extracted array" marks whole-circuit runs with the
 array as extracted (capacitance only) and the receiver, tree and decoupling
 as schematics; "model" marks the envelope model, with tables from block
@@ -97,10 +97,10 @@ runs at the same corner. Corners: tt (27 C, 1.8 V), slow (ss, -40 C,
 | Supply power at full code | trimmed (bypass) | at most 30 mW | 14.6 (14.6) mW |  |  | extracted array |
 | Static INL, nine codes | trimmed (bypass) | at most 0.8 LSB | 0.26 (0.11) LSB | 0.32 (0.21) LSB | 0.22 (0.12) LSB | extracted array |
 | Static INL under mismatch | 5 samples at tt, trimmed (bypass) | at most 0.8 LSB | 0.25 to 0.27 (0.10 to 0.12) LSB |  |  | extracted array |
-| Step error, 16 to 63 | largest sample, trimmed (bypass) | at most 0.6 %FS | 0.173 (0.721) %FS | 0.168 (1.080) %FS | 0.242 (0.812) %FS | extracted array |
-| Step error cut | bypass over trimmed | at least 3 (stretch, tt) | 4.2 | 6.4 | 3.4 | extracted array |
+| Step error, 16 to 63 | largest sample, trimmed (bypass) | at most 0.6 %FS | 0.169 (0.720) %FS | 0.168 (1.069) %FS | 0.242 (0.812) %FS | extracted array |
+| Step error cut | bypass over trimmed | at least 3 (stretch, tt) | 4.2 | 6.4 | 3.3 | extracted array |
 | Enable-to-LO phase | at the NAND inputs |  | 272 deg | 239 deg | 288 deg | extracted array |
-| AM second harmonic | 1 MHz AM, 80% depth, trimmed (bypass) | at most -36 dBc | -67.5 (-49.6) dBc | -57.7 (-53.2) dBc | -66.5 (-50.0) dBc | model |
+| AM second harmonic | 1 MHz AM, 80% depth, trimmed (bypass) | at most -36 dBc | -67.3 (-49.6) dBc | -58.0 (-53.2) dBc | -66.5 (-50.0) dBc | model |
 | Model against transistors | full-code envelope, trimmed | at most 3 % | 1.33 % | 1.84 % | 0.95 % | model, extracted array |
 | Full-code envelope at the load | model / transistors, trimmed |  | 0.6801 / 0.6711 V | 0.6311 / 0.6197 V | 0.7143 / 0.7076 V | model, extracted array |
 | Decoupling | C at 10 MHz, ESR | at least 270 pF at tt | 300.0 pF, 0.070 ohm | 300.2 pF, 0.066 ohm | 300.1 pF, 0.073 ohm | schematic |
@@ -113,8 +113,10 @@ hulda_logic is synthesised by Yosys and placed and routed by the stock
 OpenROAD flow on sky130_fd_sc_hd at 30% utilisation, with setup repaired and
 timed at ss_100C_1v60 and ss_n40C_1v60 and hold at ff_n40C_1v95 and
 ff_100C_1v95, with 5% derate against clk_code at 8.743 ns, on the SPEF of
-its routed layout. The figures are from run 11 of the flow note (RTL of
-c9e2fdf, 33.4 minutes on 4 cores).
+its routed layout. The figures are from the CI run named above, whose flow
+build took 59.7 minutes on 4 cores beside the whole-circuit runs and read
+the same figures as run 11 of the flow note (33.4 minutes with one or two
+other runs beside it).
 
 | Figure | Value | Limit |
 |---|---|---|
@@ -134,8 +136,8 @@ c9e2fdf, 33.4 minutes on 4 cores).
 
 The power figures come from a zero-delay gate-level run of the routed
 netlist, so they leave glitch power out. At full code and tt the macro
-draws 14.55 mW on vdd (the top bench at tt on commit 93f7c84) and 6.08 mW
-on vccd, 20.6 mW in all against the specification's 30 mW.
+draws 14.55 mW on vdd and 6.08 mW on vccd in that CI run, 20.6 mW in all
+against the specification's 30 mW.
 
 ## Trim
 

@@ -233,3 +233,24 @@ unchanged; it has not been run.
 The model bench now runs its decap runs ahead of its table run instead of
 beside it, so that it holds one ngspice process a token; the decap runs took
 1.1 s at tt.
+
+## CI with the table-free logic's full route
+
+The CI run of commit 387a9cd (`bash .ci/run` in a clean clone beside a copy
+of the shared folder, empty HOME, CI=true, 8 cores) ended with exit 0
+after 68 minutes. The machine's busy time over the run, read from
+/proc/stat, was about 390 CPU-minutes, with nothing else running beside it.
+
+| Stage | Wall time |
+|---|---|
+| Tests and extraction | about 4 minutes |
+| Top bench, eight runs side by side, from the start of CI | about 45 minutes |
+| Flow build, full route, 4 threads, from the start of CI | 59.7 minutes, then 1.5 minutes of reports and power runs |
+| Sign-off spec checks, bound by the flow bench waiting for the build | 59.9 minutes |
+| Planted faults, after every bench had ended | 7.0 minutes |
+
+The flow's full route now sets the critical path: it took 33.4 minutes with
+one or two other runs beside it (run 11 of the flow note) and 59.7 minutes
+beside the eight top runs. The top bench's chains took about as long as in
+the CI run of 068230c. The aim of 30 minutes is not reached, and stands in
+`signoff/pending`.

@@ -411,8 +411,10 @@ reroute from 326 to 0, in 12.5 minutes. On the SPEF every corner met.
 | report_min | 0.8 |
 
 The full-code power run was added to the bench after this route, and was
-run by hand on its netlist with the bench's own stimulus and power script;
-CI runs both. The estimates after global routing were 0.5 ns more
+run by hand on its netlist with the bench's own stimulus and power script.
+The CI run of 387a9cd then built the flow from scratch with both power runs
+and read every figure of the table above to the last digit, in 59.7
+minutes beside the whole-circuit runs. The estimates after global routing were 0.5 ns more
 pessimistic at cold than the SPEF.
 
 The power row is missed. The seeded stream jumps across the full code
