@@ -11,10 +11,42 @@ CASES = Path(__file__).resolve().parent / "cases"
 CASE = CASES / "flow_routed"
 
 
+# A short activity dump of the clock, the code and one cell pin, written by the
+# fixture into both power runs' folders, so that no dump is kept as a file.
+ACTIVITY_DUMP = """\
+$timescale
+	1ps
+$end
+$scope module hulda_logic_power $end
+$scope module dut $end
+$var wire 1 ! clk_code $end
+$var wire 6 " code [5:0] $end
+$var wire 1 # _0412_ $end
+$upscope $end
+$upscope $end
+$enddefinitions $end
+#0
+$dumpvars
+0!
+b000000 "
+0#
+$end
+#4371
+1!
+b010000 "
+#5371
+1#
+#8743
+1!
+"""
+
+
 @pytest.fixture
 def work(tmp_path):
     folder = tmp_path / "flow"
     shutil.copytree(CASE, folder)
+    for run in ("power", flow.FULL_CODE_FOLDER):
+        (folder / run / "activity.vcd").write_text(ACTIVITY_DUMP)
     return folder
 
 
