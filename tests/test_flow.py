@@ -11,8 +11,9 @@ CASES = Path(__file__).resolve().parent / "cases"
 CASE = CASES / "flow_routed"
 
 
-# A short activity dump of the clock, the code and one cell pin, written by the
-# fixture into both power runs' folders, so that no dump is kept as a file.
+# A short activity dump of the clock, the code and one cell pin, which the
+# fixture writes into both power runs' folders, so that no dump is kept as
+# a file.
 ACTIVITY_DUMP = """\
 $timescale
 	1ps
