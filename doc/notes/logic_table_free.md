@@ -86,3 +86,20 @@ The reset test adds a trim written 10 edges after release with the pins at
 0 through reset. The planted logic fault compares the clamp as unsigned
 numbers, so a negative y plays 4n, and the limit cases catch it (126
 mismatches in a run of the patched copy).
+
+## Failures on the way
+
+- **1 - dref one step low.** The reference row was first written as
+  {2'b11, ~dref} << 16, which is 4095 - dref, not 4096 - dref. A check
+  bench run with random pins (9,094 cycles) gave 214 outputs one quarter
+  LSB below the model, and the scale read 4 units of 2^-14 low. The +1 now
+  sits in tap 3's constant row.
+- **S = 0 after release.** With the reference in the first link of the
+  chain and the links reset to 0, the first codes after release saw S = 0
+  and played y near 0. The links now reset to 1 plus the constants of the
+  taps still to come, so those codes play 4n.
+- **The stiff reference lost its first code.** The top bench at tt on the
+  first table-free commit stopped with "en0 did not rise within a quarter
+  code period": the reference run played code 16 from its first sample,
+  which the synchroniser drops, so the first enable edge came two code
+  periods late. Every bypass run now opens with three codes of 0.
