@@ -154,15 +154,27 @@ def level_sum(code, scale_value, a0, b0):
     return (SCALE_WEIGHT * code * scale_value + a0 * code * code + b0 * cube_entry(code))
 
 
-def output_code(code, scale_value, a0, b0, bypass=0):
-    code = _check_code(code)
-    full_level = 4 * code
-    if bypass:
-        return full_level
+def rounded_sum(code, scale_value, a0, b0):
+    """Y with the round, as stage 1 registers it."""
     total = level_sum(code, scale_value, a0, b0) + (1 << (LEVEL_SHIFT - 1))
     if not -(1 << (LEVEL_BITS - 1)) <= total < 1 << (LEVEL_BITS - 1):
         raise ValueError(f"level sum {total} is outside the {LEVEL_BITS} bits that the logic holds")
+    return total
+
+
+def clamped_level(total, code, bypass=0):
+    """y from the rounded sum, clamped to 0 .. 4n, or 4n in bypass."""
+    full_level = 4 * code
+    if bypass:
+        return full_level
     return min(max(total >> LEVEL_SHIFT, 0), full_level)
+
+
+def output_code(code, scale_value, a0, b0, bypass=0):
+    code = _check_code(code)
+    if bypass:
+        return 4 * code
+    return clamped_level(rounded_sum(code, scale_value, a0, b0), code)
 
 
 def settled_level(code, regs):
@@ -225,15 +237,8 @@ class Logic:
 
         code = _check_code(code)
         a, b = self.a, self.b
-        full_level = 4 * self.stage_code
-        if self.stage_bypass:
-            level = full_level
-        else:
-            level = min(max(self.stage_sum >> LEVEL_SHIFT, 0), full_level)
-
-        stage_sum = level_sum(self.code, self.scale, a[0], b[0]) + (1 << (LEVEL_SHIFT - 1))
-        if not -(1 << (LEVEL_BITS - 1)) <= stage_sum < 1 << (LEVEL_BITS - 1):
-            raise ValueError(f"level sum {stage_sum} is outside the {LEVEL_BITS} bits that the logic holds")
+        level = clamped_level(self.stage_sum, self.stage_code, self.stage_bypass)
+        stage_sum = rounded_sum(self.code, self.scale, a[0], b[0])
         scale_value = scale(tap_term(a[1], b[1], self.code) + self.tap2)
         tap2 = tap_term(a[2], b[2], self.code) + self.tap3
         tap3 = reference(regs.dref) + tap_term(a[3], b[3], self.code)
