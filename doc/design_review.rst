@@ -6,8 +6,9 @@ part in it, the first circuit was reviewed as built (rows 8 to 16), and so
 were the trim (rows 17 to 20) and the logic's registered products (rows 21
 to 24). Rows 26 to 34 take the findings of the review of the drawn array,
 the logic and the release documents that concern the logic, its flow and
-CI (findings 17 to 20, 27, 28, 31, 33 and 34 there), and rows 35 to 39 the
-review of the table-free logic as built. Each
+CI (findings 17 to 20, 27, 28, 31, 33 and 34 there), rows 35 to 39 the
+review of the table-free logic as built, and row 40 the release documents'
+account of the logic's delay. Each
 finding below has a failing case that was worked through the plan or the
 circuit, and the fix that the design now carries. The last column names what
 covers the fix in this project. Where that is a figure not yet met, the row
@@ -446,3 +447,10 @@ stands in ``signoff/pending``.
      - The datasheet's reset paragraph is corrected.
      - ``tests/test_predistorter.py``:
        ``test_coefficients_read_zero_until_refreshed``.
+   * - 40
+     - The step-error rows hid that their runs leave the routed logic delay
+       out, and the trim's windows had no stated start, which moves 1.4 ns
+       from tt to slow.
+     - moderate
+     - The README and datasheet say both.
+     - None, documents only.

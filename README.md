@@ -34,8 +34,8 @@ pins, registers, trim procedure and application circuit.
 | Supply power at full code | trimmed (bypass) | at most 30 mW | 14.6 (14.6) mW |  |  | extracted array |
 | Static INL, nine codes | trimmed (bypass) | at most 0.8 LSB | 0.26 (0.11) LSB | 0.32 (0.21) LSB | 0.22 (0.12) LSB | extracted array |
 | Static INL under mismatch | 5 samples at tt, trimmed (bypass) | at most 0.8 LSB | 0.25 to 0.27 (0.10 to 0.12) LSB |  |  | extracted array |
-| Step error, 16 to 63 | largest sample, trimmed (bypass) | at most 0.6 %FS | 0.169 (0.720) %FS | 0.168 (1.069) %FS | 0.242 (0.812) %FS | extracted array |
-| Step error cut | bypass over trimmed | at least 3 (stretch, tt) | 4.2 | 6.4 | 3.3 | extracted array |
+| Step error, 16 to 63 | largest sample, trimmed (bypass), enables 1 ps after clk_code, routed logic delay left out | at most 0.6 %FS | 0.169 (0.720) %FS | 0.168 (1.069) %FS | 0.242 (0.812) %FS | extracted array |
+| Step error cut | bypass over trimmed, enables 1 ps after clk_code, routed logic delay left out | at least 3 (stretch, tt) | 4.2 | 6.4 | 3.3 | extracted array |
 | Enable-to-LO phase | at the NAND inputs |  | 272 deg | 239 deg | 288 deg | extracted array |
 | AM second harmonic | 1 MHz AM, 80% depth, trimmed (bypass) | at most -36 dBc | -67.3 (-49.6) dBc | -58.0 (-53.2) dBc | -66.5 (-50.0) dBc | model |
 | Model against transistors | full-code envelope, trimmed | at most 3 % | 1.33 % | 1.84 % | 0.95 % | model, extracted array |
@@ -66,8 +66,9 @@ all against 30 mW.
 Every row of the specification is met. The logic's power with the seeded
 code stream, its cell count and the CI time stand in `signoff/pending`
 against the project's own targets. The stretch
-row (step error cut at least 3 at tt) is met at every corner. Four planted
-faults are caught: the receiver's feedback on the wrong node
+row (step error cut at least 3 at tt) is met at tt. At the slow corner the
+cut falls below 3 once the enables carry the routed logic delay. Four
+planted faults are caught: the receiver's feedback on the wrong node
 (lorx_startup), a floating dummy top plate (LVS), the logic's clamp
 compared as unsigned numbers (logic_bench), and the decap's gate and drain swapped,
 which moves the model's bank from 300 to 15.3 pF (decap_model).

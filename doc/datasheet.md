@@ -97,8 +97,8 @@ runs at the same corner. Corners: tt (27 C, 1.8 V), slow (ss, -40 C,
 | Supply power at full code | trimmed (bypass) | at most 30 mW | 14.6 (14.6) mW |  |  | extracted array |
 | Static INL, nine codes | trimmed (bypass) | at most 0.8 LSB | 0.26 (0.11) LSB | 0.32 (0.21) LSB | 0.22 (0.12) LSB | extracted array |
 | Static INL under mismatch | 5 samples at tt, trimmed (bypass) | at most 0.8 LSB | 0.25 to 0.27 (0.10 to 0.12) LSB |  |  | extracted array |
-| Step error, 16 to 63 | largest sample, trimmed (bypass) | at most 0.6 %FS | 0.169 (0.720) %FS | 0.168 (1.069) %FS | 0.242 (0.812) %FS | extracted array |
-| Step error cut | bypass over trimmed | at least 3 (stretch, tt) | 4.2 | 6.4 | 3.3 | extracted array |
+| Step error, 16 to 63 | largest sample, trimmed (bypass), enables 1 ps after clk_code, routed logic delay left out | at most 0.6 %FS | 0.169 (0.720) %FS | 0.168 (1.069) %FS | 0.242 (0.812) %FS | extracted array |
+| Step error cut | bypass over trimmed, enables 1 ps after clk_code, routed logic delay left out | at least 3 (stretch, tt) | 4.2 | 6.4 | 3.3 | extracted array |
 | Enable-to-LO phase | at the NAND inputs |  | 272 deg | 239 deg | 288 deg | extracted array |
 | AM second harmonic | 1 MHz AM, 80% depth, trimmed (bypass) | at most -36 dBc | -67.3 (-49.6) dBc | -58.0 (-53.2) dBc | -66.5 (-50.0) dBc | model |
 | Model against transistors | full-code envelope, trimmed | at most 3 % | 1.33 % | 1.84 % | 0.95 % | model, extracted array |
@@ -147,7 +147,10 @@ the nine INL codes (0, 8, 16, 24, 32, 40, 48, 56 and 63) for five samples
 each, then 16, 63 and 16 for 6, 12 and 6 samples, then 24 samples of
 seeded random codes. The tester reads each sample's envelope over its last
 seven LO cycles, because the first cycle after a code change holds the
-output network's transition.
+output network's transition. Each sample's window starts where that
+sample's code change reaches the output, which the tester finds at each
+trim condition, because the logic's delay moves it by more than an LO cycle
+between corners.
 
 The fit is v[k] = G x[k] (1 - sum over j and m of a_jm x[k-m]^j) + b_1
 (x[k] - x[k-1]) + b_2 (x[k+1] - x[k]) by weighted least squares, after
