@@ -254,3 +254,18 @@ one or two other runs beside it (run 11 of the flow note) and 59.7 minutes
 beside the eight top runs. The top bench's chains took about as long as in
 the CI run of 068230c. The aim of 30 minutes is not reached, and stands in
 `signoff/pending`.
+
+The CI run of commit 3b0eff5 (the same design and benches, with documents
+changed) ended with exit 0 after 49.6 minutes and about 309 CPU-minutes
+from /proc/stat, under the same conditions. Each of the 21 figures in its
+sign-off report equals the README's to the digits printed there.
+
+| Stage | Wall time |
+|---|---|
+| Top bench, eight runs side by side, from the start of CI | 35.8 minutes |
+| Flow build, full route, 4 threads, from the start of CI | 43.8 minutes, then 1 minute of reports and power runs |
+| Planted faults, after every bench had ended | 4.8 minutes |
+
+The flow build again set the critical path. Its 43.8 minutes against 59.7
+in the run before, with the same netlist and router settings, are the
+spread that the machine's load gives the route.
