@@ -448,9 +448,9 @@ stands in ``signoff/pending``.
      - ``tests/test_predistorter.py``:
        ``test_coefficients_read_zero_until_refreshed``.
    * - 40
-     - The step-error rows hid that their runs leave the routed logic delay
-       out, and the trim's windows had no stated start, which moves 1.4 ns
-       from tt to slow.
+     - The step-error rows did not say that their runs leave the routed
+       logic delay out, and the trim's windows had no stated start, which
+       moves 1.4 ns from tt to slow.
      - moderate
-     - The README and datasheet say both.
+     - Both documents state them.
      - None, documents only.

@@ -94,9 +94,9 @@ make test    # unit tests of the trim, model, measurements, logic bench, flow re
 `make top` takes about 35 minutes on two cores and exits non-zero while a
 row that it judges is missed. `bash .ci/run` runs the tests, extracts the
 array, starts the logic's flow in the background and runs `signoff run` on
-each configuration in `signoff/`, then prints `signoff/pending`. It took 68
-minutes and about 390 CPU-minutes on 8 cores in the run of 387a9cd, and
-49.6 minutes and about 309 CPU-minutes in that of 3b0eff5. Other targets:
+each configuration in `signoff/`, then prints `signoff/pending`. It took 49.6
+minutes and about 309 CPU-minutes on 8 cores in the CI run of 3b0eff5
+(CPU note). Other targets:
 
 | Target | What it runs |
 |---|---|

@@ -266,6 +266,6 @@ sign-off report equals the README's to the digits printed there.
 | Flow build, full route, 4 threads, from the start of CI | 43.8 minutes, then 1 minute of reports and power runs |
 | Planted faults, after every bench had ended | 4.8 minutes |
 
-The flow build again set the critical path. Its 43.8 minutes against 59.7
-in the run before, with the same netlist and router settings, are the
-spread that the machine's load gives the route.
+The flow build again set the critical path. It took 43.8 minutes against
+59.7 in the run before, with the same netlist and router settings. The
+load on the machine beside it was not recorded in either run.
